@@ -1,0 +1,34 @@
+* Geiger-mode APD bench model
+*
+* ANODE goes to the quenching circuit. PHOTON is a voltage pulse (0 to 1 V, at least
+* 20 ps wide) whose crossing of 0.5 V starts the avalanche. The cathode supply and its
+* bias network sit inside. Probe v(Xname.avalanche) for the latch state (0 or 1 V) and
+* v(Xname.cathode) for the cathode. Bench use only: it contains behavioural sources.
+.subckt apd ANODE PHOTON vcathode=21.5 vbreakdown=20 rseries=1k cjunction=150f
+
+* Cathode bias network
+Vcathode bias 0 {vcathode}
+Rbias bias cathode 10
+Cbias cathode 0 20p
+
+* Junction capacitance
+Cjunction cathode ANODE {cjunction}
+
+* Avalanche latch
+* Set while PHOTON is above 0.5 V. Cleared once the avalanche current drops below 100 uA,
+* and during the first 10 ps so that every run starts quenched without relying on the
+* operating point. The 2 fF node settles in about 2 ps.
+Blatch 0 avalanche I = v(PHOTON) > 0.5 ? 1m*(1 - v(avalanche))
++ : ((v(cathode, ANODE) < {vbreakdown + 100u*rseries} || time < 10p) ? -1m*v(avalanche) : 0)
+Clatch avalanche 0 2f
+Rphoton PHOTON 0 1meg
+
+* Start clamp
+* Holds the anode low for the first 10 ps. The quenching circuit is bistable while RST
+* is low, and its operating point otherwise may settle half quenched.
+Bstart ANODE 0 I = time < 10p ? v(ANODE)/10 : 0
+
+* Avalanche current through the series resistance
+Bavalanche cathode ANODE I = v(avalanche) * max(v(cathode, ANODE) - {vbreakdown}, 0) / {rseries}
+
+.ends apd

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Fine TDC linearity: trim search, then a STOP sweep decoded as the pixel does."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import linearity, ngspice, trim  # noqa: E402
+
+PERIOD = 2e-9
+FRAME = 16e-9
+ORIGIN = 4e-9
+STOPS = 121
+STOP_STEP = 20e-12
+STOP_WIDTH = 2.3e-9
+EDGES = 4
+READ_DELAY = 1.5e-9
+EDGE_TIME = 50e-12
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise ngspice.SimulationError(f"not set: {', '.join(missing)}")
+    header, netlist, folder = (Path(os.environ[name]) for name in names)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return header, netlist, folder, vdd
+
+
+def stop_times(latency):
+    """STOP time in each frame, placed so the first coarse boundary falls early in the sweep.
+
+    The samplers decide about 0.2 ns after the clock source edge, which puts the
+    boundary near 0.3 ns into the sweep and leaves room for the ten transitions after it.
+    """
+    offset = max(PERIOD - latency - 0.1e-9, 0.2e-9)
+    return offset, np.array([ORIGIN + frame * FRAME + offset + frame * STOP_STEP for frame in range(STOPS)])
+
+
+def stop_source(stops, latency):
+    """PWL STOP: high at each frame's stop time, low again once its first capture edge has passed."""
+    points = ["0 0"]
+    for rise in stops:
+        fall = rise + latency + STOP_WIDTH
+        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}}")
+        points.append(f"{fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
+    return "VSTOP stop_src 0 PWL(" + " ".join(points) + ")"
+
+
+def sclk_source():
+    """500 MHz clock whose rising edges start at ORIGIN + k x 2 ns."""
+    high = PERIOD / 2 - EDGE_TIME
+    return f"VSCLK sclk_src 0 PULSE(0 {{vdd}} {ORIGIN:.6e} {EDGE_TIME:.6e} {EDGE_TIME:.6e} {high:.6e} {PERIOD:.6e})"
+
+
+def sweep(header, netlist, folder, code, stops, latency):
+    length = ORIGIN + STOPS * FRAME
+    body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source())
+    outputs = " ".join(f"v(q{k})" for k in range(1, 11))
+    control = f"""save {outputs} v(xdut.tap0) v(xdut.tap11)
+tran 50p {length:.6e}
+linearize {outputs} v(xdut.tap0) v(xdut.tap11)
+wrdata sweep.txt {outputs} v(xdut.tap0) v(xdut.tap11)
+"""
+    text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist, trim.FINE_TDC], body, control)
+    ngspice.log(f"finelin: sweeping {STOPS} stops at code {code}")
+    ngspice.run(text, folder, "sweep", minutes=40)
+    return ngspice.read_table(Path(folder) / "sweep.txt", 12)
+
+
+def sample(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise ngspice.SimulationError(f"no data at {instant:.4e} s")
+    return np.array([np.interp(instant, time, values[:, column]) for column in range(values.shape[1])])
+
+
+def decode_frames(time, values, vdd):
+    codes = []
+    for frame in range(STOPS):
+        start = ORIGIN + frame * FRAME
+
+        # Check that the frame starts from a clear line
+        idle = sample(time, values[:, 10:12], start - 0.1e-9)
+        if np.any(idle < 0.8 * vdd):
+            raise linearity.DecodeError(f"frame {frame}: the line has not cleared at the frame start")
+        levels = np.array([sample(time, values[:, :10], start + edge * PERIOD + READ_DELAY) for edge in range(EDGES)])
+        samples = linearity.bits(levels, vdd)
+        if samples[0].any():
+            raise linearity.DecodeError(f"frame {frame}: samplers hold ones at the frame start")
+        codes.append(linearity.decode(samples))
+    return np.array(codes)
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Trim search
+    code, line, latency = trim.search(header, netlist, folder / "search")
+    ngspice.log(f"finelin: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps")
+
+    # Sweep and decode
+    offset, stops = stop_times(latency)
+    time, values = sweep(header, netlist, folder, code, stops, latency)
+    codes = decode_frames(time, values, vdd)
+    relative = offset + STOP_STEP * np.arange(STOPS)
+    ngspice.log("finelin: codes " + " ".join(str(value) for value in codes))
+
+    # Slope and DNL
+    edges = linearity.transitions(relative, codes)
+    full = linearity.slope_error_pct(linearity.slope(edges))
+    coarse = linearity.slope_error_pct(linearity.slope(linearity.coarse_step(edges)))
+    widths = linearity.widths(relative, codes)
+    errors = linearity.dnl(widths)
+    for name, value in [
+        ("trim_code", code),
+        ("line_delay_ns", line * 1e9),
+        ("stage_delay_ps", line / 10 * 1e12),
+        ("slope_full_error_pct", full),
+        ("slope_coarse_error_pct", coarse),
+        ("slope_error_pct", max(full, coarse)),
+        ("dnl_max_lsb", abs(linearity.worst(errors))),
+    ]:
+        print(f"{name} = {round(float(value), 6):.6g}", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, linearity.DecodeError, ValueError) as error:
+        print(f"finelin: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding below was worked through on the plan and fixed there, and each is covered by a bench, a test or a run in this project. A run named here is a row of ``signoff run signoff/suwtof.toml`` unless it says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - serious
+     - DET came straight from the sense inverter and fell on detection, while the stop latch and the hold-off timer acted on DET rising, so the reset switch turned on during the avalanche and there was no dead time.
+     - DETB (low on detection) drives the quench PMOS, a second inverter gives DET (high on detection), and RST is active high.
+     - The aqc bench reads quench, reset and the hold-off from one photon's waveforms in sequence (rows quench and reset). The pixel bench's three frames.
+   * - R2
+     - serious
+     - pixel_logic was budgeted at 250 uW, but 28 bank flip-flops at 250 MHz take 320 uW from the Liberty before data, so the pixel came to about 1.03 mW.
+     - Latch banks, unclocked dummy samplers, the VBP mirror at 1:4. Total budget 845 uW.
+     - Row power (pixel.power_mw at tt). The early run of pixel_logic alone on transistors, ``benches/logic_power.sp``.
+   * - R3
+     - serious
+     - With 31 equal steps the span must lie between 45.0 and 46.5%. The plan sat at 45.0% with MOS capacitors that lose a quarter of their value at ss_cold.
+     - Design centre 45.75% and 2.95%, fixed and switched load of one linear unit capacitor, thermometer TUNE, nonlinear parasitics under 5% of the mid-code load.
+     - Rows trim_range and trim_step at every corner. The trim bench at ff_hot with 1.62 V, run outside CI.
+   * - R4
+     - minor
+     - The time formula used the bin centre C + 0.5, but m taps passed put the STOP between C - 1 and C.
+     - t = (C - 0.5) x 200 ps - L.
+     - ``tests/test_pixel.py`` (calibration with a known stop time). The model bench is not built yet.
+   * - R5
+     - serious
+     - RST ended when DET fell, leaving the anode near 0.4 V for the weak load, and at ss_cold with VHOLD = 0.9 V the ramp of about 3 mV/ns made a plain inverter slow to fire.
+     - RST lasts a fixed 1 ns, a Schmitt trigger sits on the ramp, and the quench PMOS is held off while RST is high.
+     - Row reset at every corner with VHOLD at both ends (aqc bench). Row holdoff_long.
+   * - R6
+     - serious
+     - After a hit, the samplers held ones, and at the next frame Q[1] was high when ARM rose, so every frame after a hit frame captured m = 10 at the first edge.
+     - Only samples taken at least one SCLK edge after ARM count, and SCLK runs while the frame is off so the samplers flush.
+     - The pixel bench, whose second calibration frame and measurement frame each follow a hit frame. The RTL test of consecutive hit frames in ``tests/rtl``.
+   * - R7
+     - serious
+     - At ff with CLKC 150 ps early, the bank that changes at e2 changed before the capture's hold time, so the capture took the next state.
+     - The decode takes the later bank from PH and never depends on the racing bank, which only feeds ERR. The flow's constraints give CLKC its latency of 150 ps.
+     - The RTL test of both CLKC phases. The flow's hold slack and the pixel bench at ff_hot with CLKC 150 ps early and late are not built yet (``signoff/pending``).
+   * - R8
+     - serious
+     - Neither logic block had a reset, so the captured registers, READY, TOF and ERR stayed unknown.
+     - RST_N on both blocks, asserted asynchronously and released on the clock, and START on tof_decode.
+     - The RTL reset test in ``tests/rtl``. The sign-off reset row (logic.reset_unknowns) is not built yet.
+   * - R9
+     - minor
+     - The CPU budget counted one configuration and guessed the finelin and pixel run times.
+     - Every configuration counted, one short row on each drawn block, and the first cut times one finelin sweep and one pixel frame.
+     - The CPU times in ``README.md``, measured at tt.
+   * - R10
+     - minor
+     - The latency spread over the corners is near 0.4 ns, not under 0.2 ns.
+     - L is chosen at each corner by calibration.
+     - Row stop at every corner (pixel bench).
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave three more cases. Each was checked against the project as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - serious
+     - Slope and DNL would be judged only on the schematic line, since the drawn unit is one slice and the assembled line, samplers, bias and SCLK spine are never extracted together. A wiring error that makes one stage 0.6 LSB long would pass.
+     - The whole fine TDC, with samplers, bias and spine, is to be drawn as one analog configuration, with fine_slope and fine_dnl held on its extracted netlist at every corner, DNL with mismatch, and its CPU time budgeted.
+     - Not built yet. The layout is listed in ``signoff/pending`` (drawn_core, drawn_finelin).
+   * - S2
+     - serious
+     - One line fitted across the coarse boundary hides most of a stage delay error, because the clock fixes the spacing of the boundaries. Stages 5.3% short read about 1.2% on the full fit while the boundary bin passes DNL.
+     - The finelin bench also fits the ten transitions within one coarse step against 200 ps and reports the larger of the two slope errors.
+     - ``benches/finelin.py`` and its tests in ``tests/test_linearity.py``, with a sweep of short stages as a known answer.
+   * - S3
+     - serious
+     - The pixel bench uses pixel_logic as synthesised, with no clock tree, hold cells or routed wire loads, so power and the SCLK to capture skew are not those of the routed logic. Hold cells on 28 bank bits could add about 70 uW.
+     - The pixel bench is to use the flow's routed netlist once the flow exists, and the hold cells are added to the power budget.
+     - Not built yet, listed in ``signoff/pending`` (routed_logic_in_pixel).

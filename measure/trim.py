@@ -1,0 +1,152 @@
+"""Trim search: the code whose line delay is nearest a target."""
+
+from pathlib import Path
+
+from . import ngspice
+
+CODES = 32
+UNITS = 31
+STAGES = 10
+FINE_TDC = Path(__file__).resolve().parent.parent / "circuit" / "fine_tdc.sp"
+
+
+def tune_sources(code, vdd="{vdd}"):
+    """Thermometer trim through 1 kohm: TUNE[i] is high for i < code."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code} outside 0 to {CODES - 1}")
+    lines = []
+    for index in range(UNITS):
+        level = vdd if index < code else "0"
+        lines.append(f"VT{index} tsrc{index} 0 {level}")
+        lines.append(f"RT{index} tsrc{index} tune{index} 1k")
+    return "\n".join(lines)
+
+
+def fine_tdc_body(code, stop_source, sclk_source):
+    """fine_tdc with its sources and the pixel's load on Q."""
+    tunes = " ".join(f"tune{index}" for index in range(UNITS))
+    outputs = " ".join(f"q{k}" for k in range(1, STAGES + 1))
+    loads = "\n".join(f"CQ{k} q{k} 0 2f\nCW{k} q{k} 0 3f" for k in range(1, STAGES + 1))
+    return "\n".join([
+        "VDD vdd 0 {vdd}",
+        "VHALF half 0 {vdd/2}",
+        ".csparam vdd_value = {vdd}",
+        "",
+        stop_source,
+        "RSTOP stop_src stop 500",
+        sclk_source,
+        "RSCLK sclk_src sclk 500",
+        "",
+        tune_sources(code),
+        "",
+        f"XDUT stop sclk {tunes} {outputs} vdd 0 fine_tdc",
+        "",
+        "* Pixel load on Q, a flip-flop D input and its wire",
+        loads,
+    ])
+
+
+def search_control(target, stop_length):
+    """Bisection on the code in one ngspice session, printing every evaluation."""
+    return f"""save v(stop) v(xdut.tap1) v(xdut.tap{STAGES}) v(half)
+let target = {target}
+let low = 0
+let high = {CODES - 1}
+let evaluations = 0
+let next = low
+while evaluations < 12
+  let i = 0
+  while i < {UNITS}
+    if i < next
+      alter vt$&i dc = $&vdd_value
+    else
+      alter vt$&i dc = 0
+    end
+    let i = i + 1
+  end
+  tran 20p {stop_length}
+  let start = -1
+  let first = -1
+  let last = -1
+  meas tran start when v(stop)=v(half) rise=1
+  meas tran first when v(xdut.tap1)=v(half) fall=1
+  meas tran last when v(xdut.tap{STAGES})=v(half) fall=1
+  if first < 0 or last < 0 or start < 0
+    echo "trim: no crossing at code $&next"
+    quit 1
+  end
+  let line = (last - first) * {STAGES} / {STAGES - 1}
+  let latency = first - start
+  echo "evaluation $&next $&line $&latency"
+  let evaluations = evaluations + 1
+  if evaluations = 1
+    if line > target
+      break
+    end
+    let next = high
+    continue
+  end
+  if evaluations = 2
+    if line < target
+      break
+    end
+  else
+    if line < target
+      let low = next
+    else
+      let high = next
+    end
+  end
+  if high - low <= 1
+    break
+  end
+  let next = floor((low + high) / 2)
+end
+"""
+
+
+def search(header, netlist, folder, target=2.0e-9, stop_length="9n"):
+    """Return (code, line delay, latency) nearest the target line delay.
+
+    The line delay is ten stages, from the tap 1 to tap 10 crossings scaled by 10/9.
+    The latency runs from STOP to the tap 1 crossing, both at half supply.
+    The samplers are idle (SCLK held low) during the search.
+    """
+    body = fine_tdc_body(
+        0,
+        "VSTOP stop_src 0 PWL(0 0 0.3n 0 0.35n {vdd})",
+        "VSCLK sclk_src 0 0",
+    )
+    text = ngspice.deck(
+        "suwtof fine TDC trim search",
+        [header, netlist, FINE_TDC],
+        body,
+        search_control(target, stop_length),
+    )
+    ngspice.log(f"trim: searching for a {target * 1e9:.3f} ns line")
+    output = ngspice.run(text, folder, "trim_search")
+    return choose(ngspice.tagged(output, "evaluation"), target)
+
+
+def choose(rows, target):
+    """Pick the evaluated code nearest the target, checking that delay rises with code."""
+    if not rows:
+        raise ngspice.SimulationError("trim search evaluated no code")
+    results = {}
+    for row in rows:
+        if len(row) != 3:
+            raise ngspice.SimulationError(f"garbled trim evaluation {row}")
+        code, line, latency = int(round(row[0])), row[1], row[2]
+        if not 0 <= code < CODES or line <= 0 or latency <= 0:
+            raise ngspice.SimulationError(f"trim evaluation out of range {row}")
+        results[code] = (line, latency)
+    ordered = sorted(results)
+    for lower, upper in zip(ordered, ordered[1:]):
+        if results[upper][0] <= results[lower][0]:
+            raise ngspice.SimulationError(f"line delay does not rise from code {lower} to {upper}")
+    code = min(ordered, key=lambda item: (abs(results[item][0] - target), item))
+    line, latency = results[code]
+    for item in ordered:
+        ngspice.log(f"trim: code {item} line {results[item][0] * 1e9:.4f} ns")
+    ngspice.log(f"trim: chose code {code}")
+    return code, line, latency

@@ -1,0 +1,16 @@
+# Kit pin order through OpenROAD
+
+read_lef $::env(TECH_LEF)
+read_lef $::env(CELL_LEF)
+read_verilog $::env(NETLIST_VERILOG)
+link_design pixel_logic
+
+# Tie the wells to the rails
+add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -pin_pattern {^VPB$} -power
+add_global_connection -net VGND -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -pin_pattern {^VNB$} -ground
+global_connect
+
+write_cdl -masters $::env(CELL_CDL) $::env(NETLIST_CDL)
+exit

@@ -1,0 +1,363 @@
+// Pixel logic and decode testbench
+`timescale 1ns/1ps
+
+module pixel_tb;
+
+  localparam real CLKF_HALF   = 1.0;
+  localparam real LAUNCH      = 0.1;
+  localparam real STAGE       = 0.2;
+  localparam real CLK_TO_Q    = 0.4;
+  localparam real RCLK_HALF   = 2.0;
+  localparam int  OFF_EDGES   = 4;
+
+`ifdef PLANT_EXPECT_OFFSET
+  localparam int  EXPECT_OFFSET = `PLANT_EXPECT_OFFSET;
+`else
+  localparam int  EXPECT_OFFSET = 0;
+`endif
+
+  // Clocks
+  logic CLKF = 1'b0;
+  logic CLKC = 1'b0;
+  logic RCLK = 1'b0;
+  real  clkc_skew = 0.02;
+
+  always #(CLKF_HALF) CLKF = ~CLKF;
+  always #(RCLK_HALF) RCLK = ~RCLK;
+
+  // CLKC toggles with every CLKF rising edge, shifted by clkc_skew
+  always @(posedge CLKF)
+    if (clkc_skew >= 0.0) #(clkc_skew) CLKC = ~CLKC;
+    else                  #(2.0 * CLKF_HALF + clkc_skew) CLKC = ~CLKC;
+
+  // Pixel logic
+  logic        EN = 1'b0;
+  logic        RST_N = 1'b0;
+  logic [4:0]  TRIM = 5'd13;
+  logic [10:1] Q = '0;
+  logic [30:0] TUNE;
+  logic        ARM, SCLK, PH, HIT;
+  logic [13:0] A, B;
+  logic [10:1] QCAP;
+
+  pixel_logic dut (
+    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q),
+    .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
+  );
+
+  // Stop latch, cleared while ARM is low
+  logic STOP = 1'b0;
+  logic photon = 1'b0;
+
+  always @(posedge photon)
+    if (ARM === 1'b1) STOP = 1'b1;
+  always @(ARM)
+    if (ARM !== 1'b1) STOP = 1'b0;
+
+  // Fine line and samplers
+  logic [10:1] taps;
+
+  for (genvar i = 1; i <= 10; i++) begin : line
+    assign #(STAGE * i) taps[i] = STOP;
+  end
+
+  real hold_until = 0.0;
+
+  always @(posedge SCLK)
+    if ($realtime >= hold_until) Q <= #(CLK_TO_Q) taps;
+
+  // Sampler record of the running frame
+  real         edge0 = 0.0;
+  real         frame_end = 0.0;
+  bit          frame_on = 0;
+  int          first_edge;
+  logic [10:1] first_sample;
+
+  int   sclk_count = 0;
+  logic hit_before;
+
+  // Read HIT as it was just before each edge, as a gate-level netlist updates it within the edge
+  assign #0.1 hit_before = HIT;
+
+  always @(posedge SCLK) begin
+    int k;
+    sclk_count++;
+    if ($realtime > edge0 + 0.5 && $realtime < frame_end + 0.5 && hit_before === 1'b1)
+      fail($sformatf("SCLK ran after the capture at %0.3f ns", $realtime));
+    k = $rtoi(($realtime - edge0) / (2.0 * CLKF_HALF) + 0.5);
+    if (frame_on && first_edge < 0 && k >= 1 && taps[1] === 1'b1) begin
+      first_edge   = k;
+      first_sample = taps;
+    end
+  end
+
+  // Decoder
+  logic        START = 1'b0;
+  logic [13:0] decode_a = '0, decode_b = '0;
+  logic        decode_ph = 1'b0, decode_hit = 1'b0;
+  logic [10:1] decode_q = '0;
+  logic [17:0] TOF;
+  logic        ERR, READY;
+
+  tof_decode decoder (
+    .RCLK(RCLK), .RST_N(RST_N), .START(START), .A(decode_a), .B(decode_b),
+    .PH(decode_ph), .Q(decode_q), .HIT(decode_hit), .TOF(TOF), .ERR(ERR), .READY(READY)
+  );
+
+  // Reference LFSR
+  function automatic logic [13:0] lfsr_next(input logic [13:0] state);
+    return {state[12:0], ~(state[13] ^ state[12] ^ state[11] ^ state[1])};
+  endfunction
+
+  function automatic logic [13:0] lfsr_after(input int steps);
+    logic [13:0] state = '0;
+    repeat (steps) state = lfsr_next(state);
+    return state;
+  endfunction
+
+  function automatic int ones(input logic [10:1] sample);
+    int count = 0;
+    for (int i = 1; i <= 10; i++) count += sample[i];
+    return count;
+  endfunction
+
+  // Frame records
+  localparam int FRAMES = 1024;
+
+  real         record_stop        [FRAMES];
+  bit          record_phase       [FRAMES];
+  real         record_skew        [FRAMES];
+  bit          record_expect_hit  [FRAMES];
+  int          record_expect_code [FRAMES];
+  int          record_first_edge  [FRAMES];
+  logic [10:1] record_sample      [FRAMES];
+  logic [13:0] record_a           [FRAMES];
+  logic [13:0] record_b           [FRAMES];
+  logic        record_ph          [FRAMES];
+  logic        record_hit         [FRAMES];
+  logic [10:1] record_qcap        [FRAMES];
+  int          frame_count = 0;
+  int     failures = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    if (failures <= 20) $display("FAIL %s", message);
+  endtask
+
+  // Run one frame and keep the captured outputs from the frame-off time
+  task automatic run_frame(input real stop, input bit phase, input int extra_edges,
+                           input bit stale = 0);
+    int index;
+    int last_edge;
+    int off_pulses;
+
+    index = frame_count++;
+    record_stop[index]  = stop;
+    record_phase[index] = phase;
+    record_skew[index]  = clkc_skew;
+
+    // Launch EN so that CLKC rises at edge 0 for phase 1 and falls for phase 0
+    forever begin
+      @(posedge CLKF);
+      #(LAUNCH);
+      if (CLKC == !phase) break;
+    end
+    edge0      = $realtime - LAUNCH + 2.0 * CLKF_HALF;
+    first_edge = -1;
+    frame_on   = 1;
+    EN         = 1'b1;
+
+    // Leave ones in the samplers and drop their edge-0 sample, as a sampler
+    // clock stopped through the frame-off time would
+    if (stale) begin
+      hold_until = edge0 + 0.5;
+      #(CLK_TO_Q) Q = '1;
+    end
+
+    // Fire the photon, or none for a negative stop time
+    if (stop >= 0.0)
+      fork
+        begin
+          #(edge0 + stop - $realtime);
+          photon = 1'b1;
+          #0.5 photon = 1'b0;
+        end
+      join_none
+
+    // End the frame at edge last_edge, when EN_q falls
+    if (stop >= 0.0) last_edge = $rtoi($ceil((stop + STAGE) / (2.0 * CLKF_HALF))) + 1 + extra_edges;
+    else             last_edge = 12 + extra_edges;
+    frame_end = edge0 + 2.0 * CLKF_HALF * last_edge;
+    #(edge0 + 2.0 * CLKF_HALF * (last_edge - 1) + LAUNCH - $realtime);
+    EN = 1'b0;
+
+    // Check the outputs once EN_q is low
+    @(posedge CLKF);
+    #(LAUNCH);
+    frame_on = 0;
+    if (ARM !== 1'b0) fail($sformatf("ARM %b after the frame at stop %0.3f", ARM, stop));
+
+    off_pulses = sclk_count;
+    repeat (OFF_EDGES - 2) @(posedge CLKF);
+    #(LAUNCH);
+    if (sclk_count - off_pulses != OFF_EDGES - 2)
+      fail($sformatf("SCLK gave %0d pulses in the frame-off time", sclk_count - off_pulses));
+    // Icarus gives $isunknown true on wide concatenations, so reduce instead
+    if ((^{A, B, PH, HIT, QCAP, ARM, SCLK, TUNE}) === 1'bx)
+      fail($sformatf("unknown output after the frame at stop %0.3f: %b %b %b %b %b %b %b %b", stop,
+                     A, B, PH, HIT, QCAP, ARM, SCLK, TUNE));
+
+    record_first_edge[index] = first_edge;
+    record_sample[index]     = first_sample;
+    record_a[index]          = A;
+    record_b[index]          = B;
+    record_ph[index]         = PH;
+    record_hit[index]        = HIT;
+    record_qcap[index]       = QCAP;
+
+    // Expect the first sample with tap 1 high to capture if e2 is inside the frame
+    record_expect_code[index] = $rtoi($ceil(stop / STAGE));
+    record_expect_hit[index]  = (first_edge >= 1) && (first_edge + 1 <= last_edge);
+  endtask
+
+  // Decode one record and check it
+  task automatic check_frame(input int index);
+    int          cycles;
+    int          code;
+    int          k;
+    real         stop;
+    logic [13:0] later, earlier;
+
+    stop       = record_stop[index];
+    decode_a   = record_a[index];
+    decode_b   = record_b[index];
+    decode_ph  = record_ph[index];
+    decode_q   = record_qcap[index];
+    decode_hit = record_hit[index];
+    @(negedge RCLK) START = 1'b1;
+    @(negedge RCLK) START = 1'b0;
+    cycles = 0;
+    while (READY !== 1'b1 && cycles < 20000) begin
+      @(negedge RCLK);
+      cycles++;
+    end
+    if (READY !== 1'b1) begin
+      fail($sformatf("READY never rose at stop %0.3f", stop));
+      return;
+    end
+    if (cycles > 16383) fail($sformatf("decode took %0d cycles", cycles));
+
+    if (record_hit[index] !== record_expect_hit[index]) begin
+      fail($sformatf("HIT %b, expected %b at stop %0.3f phase %0d", record_hit[index],
+                     record_expect_hit[index], stop, record_phase[index]));
+      return;
+    end
+
+    if (!record_expect_hit[index]) begin
+      if (TOF !== 18'h3ffff || ERR !== 1'b0)
+        fail($sformatf("no-hit frame gave TOF %0d ERR %b", TOF, ERR));
+      return;
+    end
+
+    // Known answer from the stop time, and the definition from the sampler record
+    k    = record_first_edge[index];
+    code = 10 * k - ones(record_sample[index]);
+    if (code != record_expect_code[index])
+      fail($sformatf("sampler record gives %0d, stop %0.3f gives %0d", code, stop,
+                     record_expect_code[index]));
+    if (TOF !== code + EXPECT_OFFSET)
+      fail($sformatf("TOF %0d, expected %0d at stop %0.3f phase %0d skew %0.3f", TOF,
+                     code + EXPECT_OFFSET, stop, record_phase[index], record_skew[index]));
+
+    // Captured state
+    if (record_qcap[index] !== record_sample[index])
+      fail($sformatf("QCAP %b, sample %b at stop %0.3f", record_qcap[index],
+                     record_sample[index], stop));
+    if (record_ph[index] !== (record_phase[index] ^ k[0]))
+      fail($sformatf("PH %b at e1 = %0d phase %0d", record_ph[index], k, record_phase[index]));
+    later   = record_ph[index] ? record_a[index] : record_b[index];
+    earlier = record_ph[index] ? record_b[index] : record_a[index];
+    if (later !== lfsr_after(k + 1))
+      fail($sformatf("later bank %h, expected %h at e1 = %0d", later, lfsr_after(k + 1), k));
+
+    // The banks freeze at the capture decision, so the other bank is the
+    // predecessor for either CLKC skew
+    if (earlier !== lfsr_after(k))
+      fail($sformatf("earlier bank %h, expected %h at e1 = %0d", earlier, lfsr_after(k), k));
+    if (ERR !== 1'b0)
+      fail($sformatf("ERR at stop %0.3f phase %0d skew %0.3f", stop, record_phase[index],
+                     record_skew[index]));
+  endtask
+
+  // Stimulus
+  initial begin
+    int seed;
+    int hits;
+
+    seed = 11;
+    hits = 0;
+
+    // Trim thermometer at every code
+    for (int code = 0; code < 32; code++) begin
+      TRIM = code;
+      #0.01;
+      if (TUNE !== 31'((64'd1 << code) - 1)) fail($sformatf("TUNE %b at TRIM %0d", TUNE, code));
+    end
+    TRIM = 5'd13;
+
+    // Reset
+    repeat (3) @(posedge CLKF);
+    #(LAUNCH) RST_N = 1'b1;
+    repeat (4) @(posedge CLKF);
+
+    // Sweep the stop over three CLKF periods in 20 ps steps, both CLKC phases
+    $display("sweep of stop times, CLKC late");
+    for (int j = 0; j < 300; j++)
+      for (int phase = 0; phase < 2; phase++)
+        run_frame(0.007 + 0.02 * j, phase, j % 3);
+
+    // Frames that end at e1 or e2
+    $display("frames ending near the capture");
+    for (int j = 0; j < 40; j++)
+      run_frame(0.013 + 0.11 * j, j % 2, (j % 4 == 0) ? -1 : 0);
+
+    // Stale samplers at the frame start
+    $display("stale samplers");
+    for (int j = 0; j < 20; j++)
+      run_frame(0.507 + 0.9 * j, j % 2, 0, 1);
+
+    // Random stop times, with no-hit frames between hit frames
+    $display("random stop times");
+    for (int j = 0; j < 200; j++) begin
+      real stop;
+      stop = ($unsigned($random(seed)) % 20000) * 0.02 + 0.009;
+      run_frame(stop, j % 2, j % 4);
+      if (j % 25 == 0) run_frame(-1.0, j % 2, j % 3);
+    end
+
+    // Long frames
+    $display("long frames");
+    run_frame(4567.891, 0, 0);
+    run_frame(19999.917, 1, 2);
+    run_frame(19999.917, 0, 1);
+
+    // CLKC early
+    $display("CLKC early");
+    clkc_skew = -0.05;
+    for (int j = 0; j < 60; j++)
+      run_frame(0.011 + 0.07 * j, j % 2, j % 2);
+    clkc_skew = 0.02;
+
+    // Decode every frame
+    $display("decoding %0d frames", frame_count);
+    for (int i = 0; i < frame_count; i++) begin
+      check_frame(i);
+      hits += record_expect_hit[i];
+    end
+
+    if (failures == 0) $display("PASS pixel_tb frames=%0d hits=%0d", frame_count, hits);
+    else               $display("FAIL pixel_tb failures=%0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,82 @@
+"""Tests of the finelin frame decode on a synthetic ideal line."""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import linearity  # noqa: E402
+
+specification = importlib.util.spec_from_file_location("finelin", ROOT / "benches" / "finelin.py")
+finelin = importlib.util.module_from_spec(specification)
+specification.loader.exec_module(finelin)
+
+VDD = 1.8
+
+
+def ideal_table(stage=200e-12, latency=0.5e-9, stale_frame=None, busy_frame=None):
+    """Sampler outputs and idle taps of an ideal line, on a 50 ps grid."""
+    offset, stops = finelin.stop_times(latency)
+    length = finelin.ORIGIN + finelin.STOPS * finelin.FRAME
+    time = np.arange(0, length + 1e-9, 50e-12)
+    values = np.full((time.size, 12), VDD)
+    values[:, :10] = 0
+    for frame, stop in enumerate(stops):
+        start = finelin.ORIGIN + frame * finelin.FRAME
+        crossings = stop + latency + stage * np.arange(10)
+        for edge in range(1, 6):
+            instant = start + edge * finelin.PERIOD
+            held = (time >= instant) & (time < instant + finelin.PERIOD)
+            values[held, :10] = np.where(crossings < instant, VDD, 0)
+        if frame == stale_frame:
+            values[(time >= start) & (time < start + finelin.PERIOD), 0] = VDD
+        if frame == busy_frame:
+            values[(time > start - 0.5e-9) & (time < start), 11] = 0
+    return offset, time, values
+
+
+def test_ideal_line_decodes_to_the_lsb_slope():
+    print("finelin: ideal line, 200 ps stages")
+    offset, time, values = ideal_table()
+    codes = finelin.decode_frames(time, values, VDD)
+    relative = offset + finelin.STOP_STEP * np.arange(finelin.STOPS)
+    edges = linearity.transitions(relative, codes)
+    assert np.all(np.diff(codes) >= 0)
+    assert linearity.slope_error_pct(linearity.slope(linearity.coarse_step(edges))) < 1.0
+    assert abs(linearity.worst(linearity.dnl(linearity.widths(relative, codes)))) < 0.11
+
+
+def test_short_stages_show_in_the_coarse_step_fit():
+    print("finelin: stages 10 % short")
+    offset, time, values = ideal_table(stage=180e-12)
+    codes = finelin.decode_frames(time, values, VDD)
+    relative = offset + finelin.STOP_STEP * np.arange(finelin.STOPS)
+    edges = linearity.transitions(relative, codes)
+    coarse = linearity.slope_error_pct(linearity.slope(linearity.coarse_step(edges)))
+    assert coarse > 4
+
+
+def test_stale_samples_at_the_frame_start_fail():
+    print("finelin: stale ones")
+    _, time, values = ideal_table(stale_frame=7)
+    with pytest.raises(linearity.DecodeError):
+        finelin.decode_frames(time, values, VDD)
+
+
+def test_a_line_still_busy_at_the_frame_start_fails():
+    print("finelin: line not cleared")
+    _, time, values = ideal_table(busy_frame=3)
+    with pytest.raises(linearity.DecodeError):
+        finelin.decode_frames(time, values, VDD)
+
+
+def test_missing_environment_fails(monkeypatch):
+    print("finelin: no signoff environment")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(finelin.ngspice.SimulationError):
+        finelin.environment()
