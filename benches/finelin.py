@@ -62,6 +62,7 @@ def sweep(header, netlist, folder, code, stops, latency):
     length = ORIGIN + STOPS * FRAME
     body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source())
     outputs = " ".join(f"v(q{k})" for k in range(1, 11))
+    # Keep only the sampler outputs and the end taps, on a 50 ps grid
     control = f"""save {outputs} v(xdut.tap0) v(xdut.tap11)
 tran 50p {length:.6e}
 linearize {outputs} v(xdut.tap0) v(xdut.tap11)
@@ -88,6 +89,8 @@ def decode_frames(time, values, vdd):
         idle = sample(time, values[:, 10:12], start - 0.1e-9)
         if np.any(idle < 0.8 * vdd):
             raise linearity.DecodeError(f"frame {frame}: the line has not cleared at the frame start")
+
+        # Read each sampler output half way to the next edge
         levels = np.array([sample(time, values[:, :10], start + edge * PERIOD + READ_DELAY) for edge in range(EDGES)])
         samples = linearity.bits(levels, vdd)
         if samples[0].any():

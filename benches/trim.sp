@@ -124,7 +124,7 @@ while code < codes
     end
     let i = i + 1
   end
-  tran 20p 12n
+  tran 20p 8n
   let cross1 = -1
   let cross10 = -1
   meas tran cross1 when v(xdut.tap1)=v(half) fall=1

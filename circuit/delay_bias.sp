@@ -2,8 +2,8 @@
 
 .subckt delay_bias VBP VBN VDD VSS
 
-* Reference resistor, about 180 kohm in four segments
-XR1 VDD r1 VSS sky130_fd_pr__res_high_po_0p35 l=40 $ 4 uA at tt with VBN near 0.9 V
+* Reference resistor, about 210 kohm in four segments
+XR1 VDD r1 VSS sky130_fd_pr__res_high_po_0p35 l=40 $ about 4 uA at tt with VBN near 0.9 V, 21 uA in all with the 1:4 branch
 XR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XR4 r3 VBN VSS sky130_fd_pr__res_high_po_0p35 l=40

@@ -55,6 +55,7 @@ let high = {CODES - 1}
 let evaluations = 0
 let next = low
 while evaluations < 12
+  * Set the thermometer code
   let i = 0
   while i < {UNITS}
     if i < next
@@ -64,6 +65,7 @@ while evaluations < 12
     end
     let i = i + 1
   end
+  * Time the edge from STOP to tap 1 and on to tap {STAGES}
   tran 20p {stop_length}
   let start = -1
   let first = -1
@@ -79,6 +81,8 @@ while evaluations < 12
   let latency = first - start
   echo "evaluation $&next $&line $&latency"
   let evaluations = evaluations + 1
+
+  * Check both ends of the range first, then bisect
   if evaluations = 1
     if line > target
       break

@@ -61,13 +61,18 @@ module pixel_logic (
   // keeps the banks out of reset until 1 ns after EN_q falls, so a capture at
   // that last edge still sees them.
   logic enable_falling;
+  logic count_release;
   logic count_enable;
 
   always_ff @(negedge clkf_buffered or negedge reset_n)
     if (!reset_n) enable_falling <= 1'b0;
     else          enable_falling <= enable_q;
 
-  assign count_enable = reset_n & (EN | enable_falling);
+  assign count_release = reset_n & (EN | enable_falling);
+
+  // Buffer the reset of the 28 bank latches, so that the bank gate path from
+  // EN stays light. Unbuffered, it took 1.7 ns at ss_cold and missed edge 0.
+  sky130_fd_sc_hd__buf_4 count_reset_buffer (.A(count_release), .X(count_enable));
 
   // Dual-edge counter banks
   logic [13:0] bank_a, bank_b;
@@ -84,7 +89,7 @@ module pixel_logic (
   // CLKC. The gate inputs never change near a CLKF rising edge (EN is launched
   // after it, armed_late moves on falling edges, Q with the sampler delay), so
   // the CLKC gates have no race with CLKF either.
-  assign count_gate = count_enable & ~(armed_late & (HIT | Q[1]));
+  assign count_gate = count_release & ~(armed_late & (HIT | Q[1]));
 
   sky130_fd_sc_hd__clkinv_2 clkc_inverter (.A(CLKC), .Y(clkc_n));
 
@@ -125,7 +130,6 @@ module pixel_logic (
     else          clkc_sample <= CLKC;
 
   // Arming and hit
-
   assign ARM = enable_q & ~HIT;
 
   // A sample counts only if ARM was already high at the edge that took it,
