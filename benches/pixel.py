@@ -14,7 +14,7 @@ from measure import decode, ngspice, pixel, trim  # noqa: E402
 PERIOD = 2e-9
 FIRST_EDGE = 1e-9
 EDGE_TIME = 50e-12
-LAUNCH = 150e-12
+LAUNCH = 450e-12
 RESET_RELEASE = 6e-9
 FIRST_FRAME_EDGE = 5
 FRAME_OFF = 10e-9

@@ -48,8 +48,8 @@ First review
    * - R7
      - serious
      - At ff with CLKC 150 ps early, the bank that changes at e2 changed before the capture's hold time, so the capture took the next state.
-     - The decode takes the later bank from PH and never depends on the racing bank, which only feeds ERR. The flow's constraints give CLKC its latency of 150 ps.
-     - The RTL test of both CLKC phases. The flow's hold slack and the pixel bench at ff_hot with CLKC 150 ps early and late are not built yet (``signoff/pending``).
+     - The decode takes the later bank from PH and never depends on the racing bank, which only feeds ERR. The first transistor run still captured the racing bank after its change, so both banks now also freeze through their clock gates from the capture decision to the end of the frame, and the racing bank holds still while it is captured.
+     - The RTL test of both CLKC phases and of CLKC 50 ps early, with ERR checked on every frame (``tests/rtl/pixel_tb.sv``). The pixel bench at every corner. The flow's hold slack and the pixel bench at ff_hot with CLKC 150 ps early and late are not built yet (``signoff/pending``).
    * - R8
      - serious
      - Neither logic block had a reset, so the captured registers, READY, TOF and ERR stayed unknown.

@@ -19,3 +19,39 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 **Hold-off bench CPU time.** The holdoff bench took 27 to 39 s at ss_cold, because DET held high on the short side fired RST again and again for 3 us. DET on the short side now falls after 20 ns.
 
 **Slow DET to STOP.** The stop latch took 0.176 ns at tt. The NOR pull-ups were widened to 4 um and the slave pass NMOS to 1.5 um, giving 0.148 ns.
+
+## Fine TDC
+
+**PMOS bias diode too weak.** With the VBP diode at 0.42/1 um it could not carry 20 uA, so VBP sat at 0.16 V, the starving PMOS was fully on and a stage took 570 ps. A short 0.42/0.15 um diode fixed it.
+
+**Sampler node name clash.** The SR latch's inner node `qb` was the same net as the port `QB`, because SPICE names ignore case, so Q stuck high and the samplers never flushed. The inner nodes are now `stack_a` and `stack_b`.
+
+**Development decks without the kit's parser mode.** Without `set ngbehavior=hsa`, stage delays came out about 15% long against the sign-off decks, and the first tuning was done on wrong numbers. `measure/ngspice.py` writes that setting into the `.spiceinit` of each run folder.
+
+**Too much fixed MIM.** With 17 fixed units the span was only ±34%, because the inverter, junction and edge-lag load already equal about 13 units. The fixed part was cut to 5 units.
+
+**Switch size shapes the code steps.** A 0.42 um switch (RC near 21 ps) made the low-code steps 20% short, and 2 to 4 um switches made them 5 to 10% long. 0.84 um in two fingers is flattest, within about ±2%.
+
+**Line reset too slow.** With a weak pull-up in the second inverter the taps cleared 8.5 ns after STOP fell, so frames did not start clear. MP2 and MP2S were widened and MN1S made 40 um.
+
+**Coarse boundary placed too late in the sweep.** The samplers decide about 0.2 ns after the clock source edge, which put the boundary 0.52 ns into the sweep and left the ten-transition fit almost no room. The first stop now sits at 2 ns less the latency less 0.1 ns.
+
+**Delay spread over corners wider than the trim.** The mid-span stage delay is 346 ps at ss_cold and 124 ps at ff_hot (trim bench), a spread of 2.8 times, while 31 equal steps inside the range and step limits give 2.69 times. No code reaches 200 ps at ff_hot (finelin DNL 1.14 LSB there), and trim_step is 3.17% at ss_cold. The reference current follows VDD less the diode's VGS through the poly resistor, the MIM corner moves the load the same way, and the low-Vt threshold of the second inverter compounds both. This is open.
+
+## Logic
+
+**Racing bank captured after its change.** In the first transistor run at tt the capture took bank A as f^116 instead of f^114. The capture gate, loaded by 39 flip-flops, was slower than the path from CLKC through the bank latch. Both banks now freeze through their clock gates once a counted sample has Q[1] high, so the bank that would change at e2 holds still while it is captured.
+
+**Count one step behind at ss_cold.** The bank clock gate enable came from a weak gate that also drove all 28 latch resets, and took 1.7 ns, missing edge 0. The enable now has its own light path and the reset net a `buf_4`.
+
+**Count one step ahead in a power run.** EN launched 0.1 ns after the CLKF edge raced the internal CLKF buffer. EN is launched 0.4 to 0.5 ns after the edge at the pin, in the benches as in the clock generator.
+
+**Comparison read as redirection in ngspice.** In control code `let x = y > 0.9` redirects output, so voltages were summed. Control code uses gt, lt and ne.
+
+**False unknowns in Icarus.** `$isunknown` returned 1 on concatenations wider than 32 bits in Icarus 13. The tests use a reduction XOR compared with `1'bx`.
+
+**Latch reset on the data side.** yosys mapped an `always_latch` with reset to a data multiplexer and an OR on the gate. The bank latches are instantiated as kit reset latches.
+
+**Ambiguous test stop times.** Stop times on exact multiples of 200 ps were ambiguous at 1 ps precision. The test grids are offset from them.
+
+**Gate-level SCLK check too early.** On the gate-level netlist HIT changes within the edge, so the check saw it at the same SCLK edge. The bench reads HIT 0.1 ns after the edge.
