@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import linearity, ngspice, trim  # noqa: E402
 
 PERIOD = 2e-9
-FRAME = 16e-9
+FRAME = 12e-9
 ORIGIN = 4e-9
 STOPS = 121
 STOP_STEP = 20e-12
@@ -52,10 +52,23 @@ def stop_source(stops, latency):
     return "VSTOP stop_src 0 PWL(" + " ".join(points) + ")"
 
 
+def clock_edges():
+    """Rising SCLK edges: the first EDGES clock edges of every frame."""
+    return [ORIGIN + frame * FRAME + edge * PERIOD for frame in range(STOPS) for edge in range(EDGES)]
+
+
 def sclk_source():
-    """500 MHz clock whose rising edges start at ORIGIN + k x 2 ns."""
-    high = PERIOD / 2 - EDGE_TIME
-    return f"VSCLK sclk_src 0 PULSE(0 {{vdd}} {ORIGIN:.6e} {EDGE_TIME:.6e} {EDGE_TIME:.6e} {high:.6e} {PERIOD:.6e})"
+    """500 MHz SCLK, gated off after the last read edge of each frame as the pixel gates it after the capture.
+
+    Edge 0 of the next frame is the first after the line reset, so it still flushes the samplers.
+    """
+    if FRAME % PERIOD > 1e-15 and PERIOD - FRAME % PERIOD > 1e-15:
+        raise ValueError("the frame must be a whole number of clock periods")
+    points = ["0 0"]
+    for rise in clock_edges():
+        fall = rise + PERIOD / 2
+        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
+    return "VSCLK sclk_src 0 PWL(" + " ".join(points) + ")"
 
 
 def sweep(header, netlist, folder, code, stops, latency):
@@ -68,7 +81,7 @@ tran 50p {length:.6e}
 linearize {outputs} v(xdut.tap0) v(xdut.tap11)
 wrdata sweep.txt {outputs} v(xdut.tap0) v(xdut.tap11)
 """
-    text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist, trim.FINE_TDC], body, control)
+    text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist, trim.FINE_TDC], body + "\n\n.options klu", control)
     ngspice.log(f"finelin: sweeping {STOPS} stops at code {code}")
     ngspice.run(text, folder, "sweep", minutes=40)
     return ngspice.read_table(Path(folder) / "sweep.txt", 12)

@@ -16,6 +16,9 @@ RSCLK sclk_src sclk 500
 
 .csparam vdd_value = {vdd}
 
+* Tighten reltol, because at the default the code-to-code jitter (about 0.1 ps) reaches the step margin
+.options klu reltol=1e-4
+
 * Trim code, thermometer through 1 kohm
 VT0 tsrc0 0 0
 RT0 tsrc0 tune0 1k
@@ -114,6 +117,7 @@ save v(xdut.tap1) v(xdut.tap10) v(half) v(vdd)
 let codes = 32
 let stage = vector(32)
 let code = 0
+let length = 8e-9
 while code < codes
   let i = 0
   while i < 31
@@ -124,7 +128,7 @@ while code < codes
     end
     let i = i + 1
   end
-  tran 20p 8n
+  tran 20p $&length
   let cross1 = -1
   let cross10 = -1
   meas tran cross1 when v(xdut.tap1)=v(half) fall=1
@@ -141,6 +145,9 @@ while code < codes
   let stage[code] = delay
   let delay_ps = 1e12 * delay
   echo "trim: code $&code stage $&delay_ps ps"
+
+  * End the next run 1 ns after this tap 10 crossing, since one more unit adds far less
+  let length = cross10 + 1e-9
   let code = code + 1
 end
 

@@ -9,8 +9,8 @@
 * First inverter, its starved PMOS sets the trimmed rising edge of OUTB
 XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 0.9 mA from the VBP diode, sets the OUTB ramp
 XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide so MP1S stays in saturation through the ramp
-XMN1 OUTB IN n1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ reset switch, small to keep the load on IN low
-XMN1S n1 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 1.3 mA, empties OUTB so the line clears between frames
+* The pull-down only clears the line after the frame, so it is not starved
+XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ empties OUTB below the MN2 threshold in about 0.1 ns at tt
 
 * Second inverter, a strong pull-down so OUT falls once OUTB passes its threshold
 XMP2S p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reset current, weak against MN2 to keep the threshold low
@@ -18,17 +18,20 @@ XMP2 OUT OUTB p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=
 XMN2 OUT OUTB n2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low threshold, turns on early in the OUTB ramp
 XMN2S n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 1 mA, a fast tap edge for the next stage
 
+* Reset boost, on only while IN is high, so it is off before the timed OUTB ramp starts
+* MP2S alone clears the line at about 0.35 ns a stage, so this NMOS lifts OUT towards VDD - Vt at once
+XMR OUT IN VDD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low threshold, so OUT passes half supply at ss_cold too
+
 * Wire load estimate
 CWB OUTB VSS 1f
 CWO OUT VSS 2f
 
-* Fixed load, five of the trim unit so that unit and fixed load track over corners
-* Five units put the span near 45.75 % once the inverter and junction load is counted
+* Fixed load, four of the trim unit so that unit and fixed load track over corners
+* Four units put the span near 45.2 % at tt once the inverter, junction and reset load is counted
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
 XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
 XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
 XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
-XCF4 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
 
 * Trim load, one unit and its own switch per code
 * The switch sits on the bottom plate, so an open unit floats up with OUTB and never forward biases

@@ -54,6 +54,7 @@ let low = 0
 let high = {CODES - 1}
 let evaluations = 0
 let next = low
+let length = {stop_length}
 while evaluations < 12
   * Set the thermometer code
   let i = 0
@@ -66,7 +67,7 @@ while evaluations < 12
     let i = i + 1
   end
   * Time the edge from STOP to tap 1 and on to tap {STAGES}
-  tran 20p {stop_length}
+  tran 20p $&length
   let start = -1
   let first = -1
   let last = -1
@@ -94,6 +95,8 @@ while evaluations < 12
     if line < target
       break
     end
+    * Codes inside the range are faster than code {CODES - 1}, so end their runs 1 ns after its tap {STAGES} crossing
+    let length = last + 1e-9
   else
     if line < target
       let low = next
@@ -124,7 +127,7 @@ def search(header, netlist, folder, target=2.0e-9, stop_length="9n"):
     text = ngspice.deck(
         "suwtof fine TDC trim search",
         [header, netlist, FINE_TDC],
-        body,
+        body + "\n\n.options klu",
         search_control(target, stop_length),
     )
     ngspice.log(f"trim: searching for a {target * 1e9:.3f} ns line")

@@ -80,3 +80,44 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(finelin.ngspice.SimulationError):
         finelin.environment()
+
+
+def pwl_rises(source, vdd=1.8):
+    """Times at which a PWL source starts a rise from 0 to {vdd}."""
+    values = source[source.index("PWL(") + 4:source.rindex(")")].split()
+    pairs = list(zip(values[0::2], values[1::2]))
+    return [float(pairs[k][0]) for k in range(len(pairs) - 1) if pairs[k][1] == "0" and pairs[k + 1][1] == "{vdd}"]
+
+
+def test_sclk_runs_the_read_edges_of_every_frame():
+    print("sclk: four edges a frame, from the frame start")
+    rises = pwl_rises(finelin.sclk_source())
+    assert len(rises) == finelin.STOPS * finelin.EDGES
+    assert rises[0] == pytest.approx(finelin.ORIGIN)
+    assert rises[finelin.EDGES - 1] == pytest.approx(finelin.ORIGIN + 6e-9)
+    assert rises[finelin.EDGES] == pytest.approx(finelin.ORIGIN + finelin.FRAME)
+    assert np.allclose(np.diff(rises[:finelin.EDGES]), 2e-9)
+
+
+def test_sclk_edges_fall_on_the_clock_grid():
+    print("sclk: every edge a whole number of periods from the origin")
+    periods = (np.array(finelin.clock_edges()) - finelin.ORIGIN) / finelin.PERIOD
+    assert np.allclose(periods, np.round(periods))
+
+
+@pytest.mark.parametrize("frame", [11e-9, 13e-9])
+def test_a_frame_off_the_clock_grid_fails(monkeypatch, frame):
+    print("sclk: refuses a frame of", frame)
+    monkeypatch.setattr(finelin, "FRAME", frame)
+    with pytest.raises(ValueError):
+        finelin.sclk_source()
+
+
+def test_stop_falls_before_the_next_frame_leaves_time_to_clear():
+    print("stop: last fall against the next frame start")
+    latency = 0.5e-9
+    offset, stops = finelin.stop_times(latency)
+    falls = stops + latency + finelin.STOP_WIDTH
+    starts = finelin.ORIGIN + finelin.FRAME * np.arange(1, finelin.STOPS + 1)
+    # The line needs about 3.5 ns to clear at ss_cold
+    assert np.min(starts - falls) > 4e-9

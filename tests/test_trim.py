@@ -62,4 +62,31 @@ def test_search_control_holds_the_target():
     print("search control")
     control = trim.search_control(2.0e-9, "9n")
     assert "let target = 2e-09" in control
-    assert "tran 20p 9n" in control
+    assert "let length = 9n" in control
+    assert "tran 20p $&length" in control
+
+
+def test_search_control_shortens_runs_after_the_range_ends():
+    print("search control: run length after codes 0 and 31")
+    control = trim.search_control(2.0e-9, "9n")
+    second = control.index("if evaluations = 2")
+    shorten = control.index("let length = last + 1e-9")
+    bisect = control.index("let low = next")
+    assert second < shorten < bisect
+
+
+def test_search_deck_uses_klu(tmp_path, monkeypatch):
+    print("search deck: KLU solver")
+    decks = []
+
+    def fake_run(text, folder, name, minutes=30):
+        decks.append(text)
+        return "evaluation 0 1.5e-09 5e-10\nevaluation 31 3.1e-09 6e-10\nevaluation 15 2.01e-09 5.5e-10\n"
+
+    monkeypatch.setattr(trim.ngspice, "run", fake_run)
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    assert trim.search(header, netlist, tmp_path)[0] == 15
+    assert ".options klu" in decks[0]

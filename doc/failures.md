@@ -55,3 +55,20 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 **Ambiguous test stop times.** Stop times on exact multiples of 200 ps were ambiguous at 1 ps precision. The test grids are offset from them.
 
 **Gate-level SCLK check too early.** On the gate-level netlist HIT changes within the edge, so the check saw it at the same SCLK edge. The bench reads HIT 0.1 ns after the edge.
+
+**Slow line reset, second look.** finelin still took 15 min, because the line needed 4.1 ns to clear at tt (0.34 ns a stage): the reset edge was starved, with MN1 in series with MN1S and OUT pulled up only through the VBP-starved MP2S. The reset edge is not a timed edge, so MN1 now goes straight to VSS and a low-Vt NMOS (XMR) lifts OUT while IN is high. The line clears within 2.4 ns of STOP falling at tt and 3.5 ns at ss_cold, finelin runs 12 ns frames, and one finelin run takes 235 s at tt.
+
+**The faster reset shifted the trim.** The junction of the wider MN1 and the load of XMR are fixed load that is not MIM, so the range fell from 45.38 to 43.42% at tt and the mid-span delay rose from 195 to 209 ps. The fixed MIM load went from five units to four (three overshot to a range of 46.7% with a 3.15% step).
+
+**Frame off the clock grid.** With an 11 ns frame every other frame started 1 ns off an SCLK edge, so the reads landed at the wrong instants. Frames are now 12 ns, and the sweep refuses a frame that is not a whole number of clock periods.
+
+**Trim steps jitter at the default tolerance.** At reltol 1e-3 the stage delay steps jittered by 0.1 to 0.3 ps and step_max_pct read 2.9995. The trim deck sets reltol 1e-4 for itself.
+
+## Delay spread over the corners: attempts
+
+The trim rows need 200 ps inside the span at every corner with the span between 45.0 and 46.5%. Two attempts are recorded, both on the topology of the plan (poly resistor into a diode NMOS, mirrored into a diode PMOS, two current-starved inverters, MIM units).
+
+1. First cut (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`): mid-span stage delay 194.9 ps at tt, 346.2 ps at ss_cold, 124.2 ps at ff_hot, a spread of 2.8 times. range_pct 45.38 / 48.23 / 40.76% and step_max_pct 2.99 / 3.17 / 2.75% at tt / ss_cold / ff_hot.
+2. Faster reset and four fixed units (the same bench): mid-span 201.8 / 356.7 / 130.6 ps, a spread of 2.73 times. range_pct 45.18 / 47.80 / 40.53% and step_max_pct 2.98 / 3.16 / 2.71%. finelin at ff_hot: code 31 gives a 1.84 ns line and dnl_max_lsb 0.60.
+
+The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt and ss (1.49 times, the capacitance corner and the width offset adding up), and the resistor adds about 1.18 times, so resistance times capacitance alone spreads 1.76 times. The swing over current of the transistors adds 1.5 to 1.6 times, because the reference current follows VDD less VGS and the detection threshold of the second inverter moves the same way. 31 steps inside the range and step window give at most 2.7 times. The span also drifts from 40.5 to 47.8%, because most of the fixed delay is not MIM. Trials on a six-stage deck outside the project: a falling ramp detected near VGS(VBN) brought the mid-code spread to 1.99 times, but a series switch and the second inverter added 160 ps that did not scale with the load and the span fell to about 20%. A third attempt should keep the starving device's source on the rail, detect at a threshold that tracks VDD less VGS(VBN), use larger MIM units (3 um units spread 1.41 times, 4 um 1.37 times) and keep the fixed load mostly MIM.
