@@ -18,7 +18,25 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematics, with estimated wire loads, simulated by `signoff sim signoff/suwtof.toml BENCH --corner CORNER` on the design as committed here (fine TDC with the unstarved line reset). A figure marked unmet is listed in `signoff/pending` with its reason.
+
+| Row | Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.15 | 0.15 |
+| power | pixel.power_mw | at most 1.0 mW at tt | 0.803 | (0.613) | (1.089) |
+| fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0.30 | 0.55 | 3.64 |
+| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.10 | 0.11 | 0.60, unmet |
+| trim_range | trim.range_pct | at least 45% | 45.18 | 47.80 | 40.53, unmet |
+| trim_step | trim.step_max_pct | at most 3% | 2.98 | 3.16, unmet | 2.71 |
+| quench | aqc.quench_ns | at most 1.5 ns | 0.465 | 0.694 | 0.371 |
+| reset | aqc.reset_ns | at most 1.5 ns | 0.279 | 0.312 | 0.257 |
+| holdoff_short | holdoff.shortest_ns | at most 3 ns | 1.03 | 2.16 | 0.62 |
+| holdoff_long | holdoff.longest_ns | at least 6 ns | 89.5 | 2504 | 8.28 |
+| model | model.code_error_lsb | at most 1 LSB | not built | | |
+| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | not built | | |
+| flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
+
+The power row is set at tt alone, and the figures in parentheses are for information. The finelin figures are nominal runs (`--samples 0`). Mismatch has been run at tt with two samples (0.10 and 0.11 LSB); the eight samples at every corner run in `signoff run`. The pixel bench chose trim codes 15, 1 and 31 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.36, 0.49 and 0.29 ns. At ff_hot no code reaches a 2.0 ns line (code 31 gives 1.84 ns), which is why fine_dnl and trim_range miss there. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
 ## Set-up
 
@@ -48,4 +66,14 @@ make test     # run the unit tests of the measurement code and the RTL
 
 ## CPU time
 
-CPU_TABLE
+Measured on one thread at tt on this machine, as the user time of `signoff sim` for the bench.
+
+| Bench | CPU time | Budget in the plan |
+|---|---|---|
+| aqc | 2.0 s | 20 s |
+| holdoff | 1.7 s | 20 s |
+| trim | 59 s | 60 s |
+| finelin (trim search and 121 frames of 12 ns) | 235 s (258 s at ss_cold, 274 s at ff_hot) | 180 s |
+| pixel (trim search and 264 ns of three frames) | 1174 s | 600 s |
+
+`signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3.5 CPU hours in all with the other benches. On 8 cores it takes about 40 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.
