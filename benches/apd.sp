@@ -17,9 +17,13 @@ Cjunction cathode ANODE {cjunction}
 * Avalanche latch
 * Set while PHOTON is above 0.5 V. Cleared once the avalanche current drops below 100 uA,
 * and during the first 10 ps so that every run starts quenched without relying on the
-* operating point. The 2 fF node settles in about 2 ps.
-Blatch 0 avalanche I = v(PHOTON) > 0.5 ? 1m*(1 - v(avalanche))
-+ : ((v(cathode, ANODE) < {vbreakdown + 100u*rseries} || time < 10p) ? -1m*v(avalanche) : 0)
+* operating point. Otherwise the node is driven to the nearer of 0 and 1 V. The 1 mS drive
+* into 2 fF settles in about 2 ps. A node left floating between events drifted from 0 to
+* 0.7 V at ff_hot in one long time step while RST pulled the anode down, and restarted the
+* avalanche.
+Blatch 0 avalanche I = 1m*((v(PHOTON) > 0.5 ? 1
++ : ((v(cathode, ANODE) < {vbreakdown + 100u*rseries} || time < 10p) ? 0
++ : (v(avalanche) > 0.5 ? 1 : 0))) - v(avalanche))
 Clatch avalanche 0 2f
 Rphoton PHOTON 0 1meg
 

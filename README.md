@@ -18,25 +18,25 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-Every figure is from the schematics, with estimated wire loads, simulated by `signoff sim signoff/suwtof.toml BENCH --corner CORNER` on the design as committed here (fine TDC with the unstarved line reset). A figure marked unmet is listed in `signoff/pending` with its reason.
+Every figure is from the schematics, with estimated wire loads. The rows stop to power, fine_slope, fine_dnl and the trim rows come from the whole `signoff run signoff/suwtof.toml` of `.ci/run` on a clean clone at the commit before the APD bench model's latch was made robust. The aqc and holdoff rows come from `signoff sim signoff/suwtof.toml aqc holdoff --corner CORNER` after that change (the earlier run missed reset at ff_hot, see `doc/failures.md`). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.15 | 0.15 |
-| power | pixel.power_mw | at most 1.0 mW at tt | 0.803 | (0.613) | (1.089) |
+| power | pixel.power_mw | at most 1.0 mW at tt | 0.803 | | |
 | fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0.30 | 0.55 | 3.64 |
-| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.10 | 0.11 | 0.60, unmet |
+| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.11 | 0.20 | 0.92, unmet |
 | trim_range | trim.range_pct | at least 45% | 45.18 | 47.80 | 40.53, unmet |
 | trim_step | trim.step_max_pct | at most 3% | 2.98 | 3.16, unmet | 2.71 |
-| quench | aqc.quench_ns | at most 1.5 ns | 0.465 | 0.694 | 0.371 |
-| reset | aqc.reset_ns | at most 1.5 ns | 0.279 | 0.312 | 0.257 |
-| holdoff_short | holdoff.shortest_ns | at most 3 ns | 1.03 | 2.16 | 0.62 |
-| holdoff_long | holdoff.longest_ns | at least 6 ns | 89.5 | 2504 | 8.28 |
+| quench | aqc.quench_ns | at most 1.5 ns | 0.462 | 0.793 | 0.385 |
+| reset | aqc.reset_ns | at most 1.5 ns | 0.424 | 0.513 | 0.307 |
+| holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
+| holdoff_long | holdoff.longest_ns | at least 6 ns | 88.9 | 2502 | 8.29 |
 | model | model.code_error_lsb | at most 1 LSB | not built | | |
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | not built | | |
 | flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
 
-The power row is set at tt alone, and the figures in parentheses are for information. The finelin figures are nominal runs (`--samples 0`). Mismatch has been run at tt with two samples (0.10 and 0.11 LSB); the eight samples at every corner run in `signoff run`. The pixel bench chose trim codes 15, 1 and 31 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.36, 0.49 and 0.29 ns. At ff_hot no code reaches a 2.0 ns line (code 31 gives 1.84 ns), which is why fine_dnl and trim_range miss there. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
+The power row is set at tt alone. The pixel bench gave 0.613 mW at ss_cold and 1.089 mW at ff_hot in `signoff sim` runs, for information. The pixel bench chose trim codes 15, 1 and 31 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.36, 0.49 and 0.29 ns. At ff_hot no code reaches a 2.0 ns line (code 31 gives 1.84 ns), which is why fine_dnl and trim_range miss there. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
 ## Set-up
 
@@ -76,4 +76,4 @@ Measured on one thread at tt on this machine, as the user time of `signoff sim` 
 | finelin (trim search and 121 frames of 12 ns) | 235 s (258 s at ss_cold, 274 s at ff_hot) | 180 s |
 | pixel (trim search and 264 ns of three frames) | 1174 s | 600 s |
 
-`signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3.5 CPU hours in all with the other benches. On 8 cores it takes about 40 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.
+`signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3 CPU hours in all with the other benches. On 8 cores the spec check of `.ci/run` took 34 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.

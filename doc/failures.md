@@ -18,6 +18,8 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Hold-off bench CPU time.** The holdoff bench took 27 to 39 s at ss_cold, because DET held high on the short side fired RST again and again for 3 us. DET on the short side now falls after 20 ns.
 
+**Avalanche latch of the APD model drifting.** In the first whole sign-off run, reset_ns read 3.10 ns at ff_hot on the short hold-off side. The latch node of the APD bench model floated between its set and clear events, and in one long time step, as RST pulled the anode down, it jumped from 0 to 0.7 V and restarted the avalanche. The node is now always driven through 1 mS towards its state (set, cleared, or the nearer of 0 and 1 V), and reset_ns reads 0.31 ns at ff_hot.
+
 **Slow DET to STOP.** The stop latch took 0.176 ns at tt. The NOR pull-ups were widened to 4 um and the slave pass NMOS to 1.5 um, giving 0.148 ns.
 
 ## Fine TDC
