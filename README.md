@@ -18,7 +18,7 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-Every figure is from the schematics, with estimated wire loads. The rows stop to power, fine_slope, fine_dnl and the trim rows come from the whole `signoff run signoff/suwtof.toml` of `.ci/run` on a clean clone at the commit before the APD bench model's latch was made robust. The aqc and holdoff rows come from `signoff sim signoff/suwtof.toml aqc holdoff --corner CORNER` after that change (the earlier run missed reset at ff_hot, see `doc/failures.md`). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+Every figure is from the schematics, with estimated wire loads, and comes from the whole `signoff run signoff/suwtof.toml` that `.ci/run` ran on a clean clone of commit 416ce3c. A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -76,4 +76,4 @@ Measured on one thread at tt on this machine, as the user time of `signoff sim` 
 | finelin (trim search and 121 frames of 12 ns) | 235 s (258 s at ss_cold, 274 s at ff_hot) | 180 s |
 | pixel (trim search and 264 ns of three frames) | 1174 s | 600 s |
 
-`signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3 CPU hours in all with the other benches. On 8 cores the spec check of `.ci/run` took 34 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.
+`signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3 CPU hours in all with the other benches. On 8 cores the spec check of that run took 31 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.
