@@ -42,7 +42,7 @@ Hold RST_N low at power-up and release it at least three CLKF cycles before the 
 
 ## Results
 
-The figures are in the results table of `README.md`, each with the run that made it. The pixel bench at tt decodes the photon at 162.25 ns within 0.65 LSB and draws 0.80 mW with both clocks running (`signoff sim signoff/suwtof.toml pixel --corner tt`).
+The figures are in the results table of `README.md`, each with the run that made it. In the sign-off run of `.ci/run` the pixel bench decodes the photon at 162.25 ns within 0.15 LSB at tt, ss_cold and ff_hot, and the pixel draws 0.80 mW at tt with both clocks running.
 
 ## Changes from the 0.18 um original
 
