@@ -95,3 +95,53 @@ A second reading of the plan and the specification gave three more cases. Each w
      - The pixel bench uses pixel_logic as synthesised, with no clock tree, hold cells or routed wire loads, so power and the SCLK to capture skew are not those of the routed logic. Hold cells on 28 bank bits could add about 70 uW.
      - The pixel bench is to use the flow's routed netlist once the flow exists, and the hold cells are added to the power budget.
      - Not built yet, listed in ``signoff/pending`` (routed_logic_in_pixel).
+
+Review of the first cut
+-----------------------
+
+The whole pixel was run on transistors at tt and its project read against the plan, and seven more cases came out. Each was checked against the project's own figures before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - serious
+     - The trim steps were unequal, the largest 1.024 times the mean at tt and 1.036 at ff_hot, so the range and step rows could not both pass at ff_hot.
+     - Largest step at most 1.01 times the mean and the span between 45.0 and 46.0% at every corner.
+     - TODO
+   * - T2
+     - serious
+     - The mid-span stage delay spread 2.73 times between ss_cold and ff_hot, more than the trim's own 2.64, so no code reached a 2.0 ns line at ff_hot.
+     - Bias and stage redesigned together for a spread of at most 2.4 times.
+     - TODO
+   * - T3
+     - serious
+     - OUTB's wiring was estimated at 1 fF while the range at tt had about 1 fF of margin.
+     - One slice drawn and extracted first, its wiring used before the span was centred, and the trim range held on the extracted fine TDC alone.
+     - TODO
+   * - T4
+     - minor
+     - The APD bench model clamped the anode low for its first 10 ps, so no bench showed how the bistable AQC powers up.
+     - A start-up bench ramps the supply with the APD biased and no clamp.
+     - TODO
+   * - T5
+     - serious
+     - The sign-off run took about 2.95 CPU hours before the model, logic, flow, layout and faults were added.
+     - Shorter finelin frames, shorter pixel frames and a deliberate maximum time step, each checked against the codes it gives.
+     - TODO
+   * - T6
+     - minor
+     - The RTL testbenches carried planted bugs as ``ifdef`` switches in project code.
+     - Each planted bug becomes a patch applied to a copy of the RTL.
+     - Not built yet (``signoff/pending``, fault_logic).
+   * - T7
+     - minor
+     - The hold-off is exponential in VHOLD, and nothing told a user which VHOLD gives 5 ns at a given corner.
+     - The datasheet gives the hold-off against VHOLD at the three corners, with the VHOLD for 3.5 ns and 5 ns at each.
+     - Not built yet (``signoff/pending``, holdoff_sweep).
