@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist test pixel signoff clean
+.PHONY: all netlist test pixel signoff crossings clkc-skew clean
 
 all: netlist
 
@@ -20,6 +20,14 @@ test: netlist
 # Simulate the whole pixel at the typical corner
 pixel: netlist
 	signoff sim signoff/suwtof.toml pixel --corner tt
+
+# Record the shortest block benches at the crossing corners, outside the sign-off
+crossings:
+	$(PYTHON) benches/crossings.py
+
+# Record the whole pixel at ff_hot with CLKC 150 ps early and late, outside the sign-off
+clkc-skew: netlist
+	$(PYTHON) benches/clkc_skew.py
 
 # Run the whole sign-off
 signoff: netlist

@@ -20,6 +20,10 @@ STOP_WIDTH = 2.3e-9
 EDGES = 4
 READ_DELAY = 1.5e-9
 EDGE_TIME = 50e-12
+# Cap the step at the output grid. About two thirds of the points sit at this cap, and
+# a 100 ps cap moved a coarse-boundary stop to the next code.
+TIME_STEP = 50e-12
+MAX_STEP = 50e-12
 
 
 def environment():
@@ -42,11 +46,15 @@ def stop_times(latency):
     return offset, np.array([ORIGIN + frame * FRAME + offset + frame * STOP_STEP for frame in range(STOPS)])
 
 
+def stop_falls(stops, latency):
+    """Time at which each frame's STOP starts to fall, once its first capture edge has passed."""
+    return np.asarray(stops) + latency + STOP_WIDTH
+
+
 def stop_source(stops, latency):
     """PWL STOP: high at each frame's stop time, low again once its first capture edge has passed."""
     points = ["0 0"]
-    for rise in stops:
-        fall = rise + latency + STOP_WIDTH
+    for rise, fall in zip(stops, stop_falls(stops, latency)):
         points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}}")
         points.append(f"{fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
     return "VSTOP stop_src 0 PWL(" + " ".join(points) + ")"
@@ -71,16 +79,20 @@ def sclk_source():
     return "VSCLK sclk_src 0 PWL(" + " ".join(points) + ")"
 
 
-def sweep(header, netlist, folder, code, stops, latency):
-    length = ORIGIN + STOPS * FRAME
-    body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source())
+def sweep_control(length):
+    """Keep only the sampler outputs and the end taps, on a 50 ps grid."""
     outputs = " ".join(f"v(q{k})" for k in range(1, 11))
-    # Keep only the sampler outputs and the end taps, on a 50 ps grid
-    control = f"""save {outputs} v(xdut.tap0) v(xdut.tap11)
-tran 50p {length:.6e}
+    return f"""save {outputs} v(xdut.tap0) v(xdut.tap11)
+tran {TIME_STEP:.4e} {length:.6e} 0 {MAX_STEP:.4e}
 linearize {outputs} v(xdut.tap0) v(xdut.tap11)
 wrdata sweep.txt {outputs} v(xdut.tap0) v(xdut.tap11)
 """
+
+
+def sweep(header, netlist, folder, code, stops, latency):
+    length = ORIGIN + STOPS * FRAME
+    body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source())
+    control = sweep_control(length)
     text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist, trim.FINE_TDC], body + "\n\n.options klu", control)
     ngspice.log(f"finelin: sweeping {STOPS} stops at code {code}")
     ngspice.run(text, folder, "sweep", minutes=40)
@@ -91,6 +103,29 @@ def sample(time, values, instant):
     if instant < time[0] or instant > time[-1]:
         raise ngspice.SimulationError(f"no data at {instant:.4e} s")
     return np.array([np.interp(instant, time, values[:, column]) for column in range(values.shape[1])])
+
+
+def clear_times(time, values, falls, vdd):
+    """Time from each STOP fall (mid-edge) until the end tap stays idle, up to the next frame start.
+
+    values[:, 11] is tap 11, idle high. A tap still low at the next frame start is an error.
+    """
+    clears = []
+    for frame, fall in enumerate(falls):
+        start = fall + EDGE_TIME / 2
+        end = ORIGIN + (frame + 1) * FRAME
+        window = (time >= start) & (time <= end)
+        if np.count_nonzero(window) < 2:
+            raise linearity.DecodeError(f"frame {frame}: no data between the STOP fall and the next frame")
+        busy = np.nonzero(window & (values[:, 11] <= 0.8 * vdd))[0]
+        if not busy.size:
+            clears.append(0.0)
+            continue
+        settled = busy[-1] + 1
+        if settled >= time.size or time[settled] > end:
+            raise linearity.DecodeError(f"frame {frame}: tap 11 is still busy at the next frame start")
+        clears.append(time[settled] - start)
+    return np.array(clears)
 
 
 def decode_frames(time, values, vdd):
@@ -124,6 +159,7 @@ def main():
     offset, stops = stop_times(latency)
     time, values = sweep(header, netlist, folder, code, stops, latency)
     codes = decode_frames(time, values, vdd)
+    clears = clear_times(time, values, stop_falls(stops, latency), vdd)
     relative = offset + STOP_STEP * np.arange(STOPS)
     ngspice.log("finelin: codes " + " ".join(str(value) for value in codes))
 
@@ -141,6 +177,7 @@ def main():
         ("slope_coarse_error_pct", coarse),
         ("slope_error_pct", max(full, coarse)),
         ("dnl_max_lsb", abs(linearity.worst(errors))),
+        ("line_clear_ns", clears.max() * 1e9),
     ]:
         print(f"{name} = {round(float(value), 6):.6g}", flush=True)
 

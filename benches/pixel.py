@@ -17,13 +17,20 @@ EDGE_TIME = 50e-12
 LAUNCH = 450e-12
 RESET_RELEASE = 6e-9
 FIRST_FRAME_EDGE = 5
-FRAME_OFF = 10e-9
+FRAME_OFF = 8e-9
+# Frame lengths and the frame-off time add up to whole CLKC periods, so that every frame
+# starts on the same CLKC phase
 FRAMES = [
     # (photon time after t = 0, frame length)
-    (12.13e-9, 24e-9),
-    (12.23e-9, 24e-9),
+    (12.13e-9, 22e-9),
+    (12.23e-9, 22e-9),
     (162.25e-9, 170e-9),
 ]
+# Cap the step at 50 ps between clock edges. With TSTEP alone (10 ps) as the cap the
+# frames took about three times as long, for the same codes.
+TIME_STEP = 10e-12
+MAX_STEP = 50e-12
+SKEW_LIMIT = 500e-12
 POWER_WINDOW = (20e-9, 160e-9)
 READ_AFTER_FALL = 8e-9
 INCLUDES = [ROOT / "circuit/fine_tdc.sp", ROOT / "circuit/pixel.sp", ROOT / "build/logic/pixel_logic.sp", ROOT / "benches/apd.sp"]
@@ -38,6 +45,20 @@ def environment():
         raise ngspice.SimulationError(f"not set: {', '.join(missing)}")
     return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
             Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"]))
+
+
+def clkc_skew():
+    """CLKC delay against CLKF from CLKC_SKEW_PS (positive is late), 0 when unset."""
+    text = os.environ.get("CLKC_SKEW_PS", "").strip()
+    if not text:
+        return 0.0
+    try:
+        skew = float(text) * 1e-12
+    except ValueError as error:
+        raise ValueError(f"CLKC_SKEW_PS is not a number: {text}") from error
+    if not abs(skew) < SKEW_LIMIT:
+        raise ValueError(f"CLKC_SKEW_PS = {text} is outside +-{SKEW_LIMIT * 1e12:.0f} ps")
+    return skew
 
 
 def edge(index):
@@ -70,7 +91,7 @@ def pwl(name, plus, minus, points):
     return f"{name} {plus} {minus} PWL({text})"
 
 
-def body(code, frames):
+def body(code, frames, skew=0.0):
     enable, photon = [(0, "0")], [(0, "0")]
     for frame in frames:
         enable += [(frame["en_rise"], "0"), (frame["en_rise"] + EDGE_TIME, "{vdd}"),
@@ -88,9 +109,10 @@ def body(code, frames):
         "VDD vdd 0 {vdd}",
         "",
         "* Clocks from the clock generator, 500 MHz and 250 MHz, CLKC edges on CLKF rising edges",
+        f"* CLKC skew {skew * 1e12:+.0f} ps",
         f"VCLKF clkf_src 0 PULSE(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {PERIOD / 2 - EDGE_TIME:.4e} {PERIOD:.4e})",
         "RCLKF clkf_src clkf 100",
-        f"VCLKC clkc_src 0 PULSE(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {PERIOD - EDGE_TIME:.4e} {2 * PERIOD:.4e})",
+        f"VCLKC clkc_src 0 PULSE(0 {{vdd}} {FIRST_EDGE + skew:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {PERIOD - EDGE_TIME:.4e} {2 * PERIOD:.4e})",
         "RCLKC clkc_src clkc 100",
         "",
         "* Reset, frame enable and trim",
@@ -130,7 +152,7 @@ def control(frames, vdd):
     start = frames[-1]["start"]
     lines = [
         "save " + " ".join(f"v({name.lower()})" for name in OUTPUTS) + " v(stop) v(photon) i(vdd)",
-        f"tran 10p {end:.6e}",
+        f"tran {TIME_STEP:.4e} {end:.6e} 0 {MAX_STEP:.4e}",
         f"meas tran supply_current avg i(vdd) from={start + POWER_WINDOW[0]:.6e} to={start + POWER_WINDOW[1]:.6e}",
         'echo "supply $&supply_current"',
     ]
@@ -169,6 +191,8 @@ def levels(text, count):
 
 def main():
     header, netlist, folder, vdd = environment()
+    skew = clkc_skew()
+    print(f"clkc_skew_ps = {skew * 1e12:.0f}")
 
     # Choose the trim code at this corner
     code, line, line_latency = trim.search(header, netlist, folder / "trim")
@@ -177,7 +201,7 @@ def main():
 
     # Run the three frames
     frames = schedule()
-    text = ngspice.deck("suwtof whole pixel, three frames", [header, netlist, *INCLUDES], body(code, frames), control(frames, vdd))
+    text = ngspice.deck("suwtof whole pixel, three frames", [header, netlist, *INCLUDES], body(code, frames, skew), control(frames, vdd))
     ngspice.log(f"pixel: simulating {len(frames)} frames at trim code {code}")
     output = ngspice.run(text, folder / "frames", "pixel", minutes=55)
 

@@ -121,3 +121,58 @@ def test_stop_falls_before_the_next_frame_leaves_time_to_clear():
     starts = finelin.ORIGIN + finelin.FRAME * np.arange(1, finelin.STOPS + 1)
     # The line needs about 3.5 ns to clear at ss_cold
     assert np.min(starts - falls) > 4e-9
+
+
+def table_with_clears(clears, latency=0.5e-9):
+    """Ideal table whose tap 11 falls with each STOP and rises a given time after the STOP falls."""
+    offset, time, values = ideal_table(latency=latency)
+    _, stops = finelin.stop_times(latency)
+    falls = finelin.stop_falls(stops, latency)
+    for frame, (stop, fall) in enumerate(zip(stops, falls)):
+        low = (time >= stop + latency + 2.2e-9) & (time < fall + finelin.EDGE_TIME / 2 + clears[frame])
+        values[low, 11] = 0
+    return time, values, falls
+
+
+def test_clear_times_match_the_end_tap():
+    print("clear: 2.9 ns and 1.45 ns after the STOP fall")
+    clears = np.where(np.arange(finelin.STOPS) % 2, 2.9e-9, 1.45e-9)
+    time, values, falls = table_with_clears(clears)
+    measured = finelin.clear_times(time, values, falls, VDD)
+    assert measured == pytest.approx(clears, abs=51e-12)
+
+
+@pytest.mark.parametrize("slow", [0, 120])
+def test_clear_time_worst_is_found_in_any_frame(slow):
+    print("clear: one slow frame at", slow)
+    clears = np.full(finelin.STOPS, 1.0e-9)
+    clears[slow] = 3.0e-9
+    time, values, falls = table_with_clears(clears)
+    measured = finelin.clear_times(time, values, falls, VDD)
+    assert int(np.argmax(measured)) == slow
+    assert measured.max() == pytest.approx(3.0e-9, abs=51e-12)
+
+
+def test_a_line_busy_into_the_next_frame_fails_the_clear_time():
+    print("clear: tap 11 low past the next frame start")
+    clears = np.full(finelin.STOPS, 1.0e-9)
+    clears[40] = 8e-9
+    time, values, falls = table_with_clears(clears)
+    with pytest.raises(linearity.DecodeError):
+        finelin.clear_times(time, values, falls, VDD)
+
+
+def test_a_table_that_ends_early_fails_the_clear_time():
+    print("clear: data ends before the last frame has cleared")
+    time, values, falls = table_with_clears(np.full(finelin.STOPS, 1.0e-9))
+    keep = time < falls[-1] - 1e-9
+    with pytest.raises(linearity.DecodeError):
+        finelin.clear_times(time[keep], values[keep], falls, VDD)
+
+
+def test_sweep_caps_its_time_step_on_purpose():
+    print("sweep: tran with an explicit maximum step")
+    words = next(line for line in finelin.sweep_control(1e-6).splitlines() if line.startswith("tran ")).split()
+    assert len(words) == 5
+    assert float(words[1]) == pytest.approx(50e-12)
+    assert float(words[4]) == pytest.approx(finelin.MAX_STEP)

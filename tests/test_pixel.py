@@ -76,3 +76,61 @@ def test_power():
     assert pixel.power_mw(400e-6, 1.8) == pytest.approx(0.72)
     with pytest.raises(ValueError):
         pixel.power_mw(-400e-6, 1.8)
+
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "pixel.py"
+    specification = importlib.util.spec_from_file_location("pixel_bench", path)
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+    return bench
+
+
+def pulse_delay(text, name):
+    line = next(line for line in text.splitlines() if line.startswith(name + " "))
+    return float(line.split("PULSE(")[1].split()[2])
+
+
+def test_frames_keep_the_photons_and_the_frame_off_time():
+    print("schedule: photon times, CLKC phase at each frame start, frame-off time")
+    bench = load_bench()
+    frames = bench.schedule()
+    assert [frame["photon"] - frame["start"] for frame in frames] == pytest.approx([12.13e-9, 12.23e-9, 162.25e-9])
+    for frame in frames:
+        periods = (frame["start"] - frames[0]["start"]) / (2 * bench.PERIOD)
+        assert periods == pytest.approx(round(periods))
+    for earlier, later in zip(frames, frames[1:]):
+        assert later["en_rise"] - earlier["en_fall"] > 8e-9 - 1e-15
+        # Read the captured outputs before the next frame clears HIT
+        assert earlier["read"] < later["start"]
+
+
+def test_run_caps_its_time_step_on_purpose():
+    print("control: tran with an explicit maximum step")
+    bench = load_bench()
+    words = next(line for line in bench.control(bench.schedule(), 1.8).splitlines() if line.startswith("tran ")).split()
+    assert len(words) == 5
+    assert float(words[4]) == pytest.approx(bench.MAX_STEP)
+
+
+@pytest.mark.parametrize("text, picoseconds", [("", 0), ("-150", -150), ("150", 150), (" 20 ", 20)])
+def test_clkc_skew_moves_clkc_alone(monkeypatch, text, picoseconds):
+    print("skew: CLKC_SKEW_PS =", repr(text))
+    bench = load_bench()
+    monkeypatch.setenv("CLKC_SKEW_PS", text)
+    skew = bench.clkc_skew()
+    assert skew == pytest.approx(picoseconds * 1e-12, abs=1e-18)
+    netlist = bench.body(15, bench.schedule(), skew)
+    assert pulse_delay(netlist, "VCLKF") == pytest.approx(bench.FIRST_EDGE)
+    assert pulse_delay(netlist, "VCLKC") == pytest.approx(bench.FIRST_EDGE + picoseconds * 1e-12)
+
+
+@pytest.mark.parametrize("text", ["late", "150ps", "900", "-600", "nan"])
+def test_bad_clkc_skew_fails(monkeypatch, text):
+    print("skew: refuses", text)
+    bench = load_bench()
+    monkeypatch.setenv("CLKC_SKEW_PS", text)
+    with pytest.raises(ValueError):
+        bench.clkc_skew()
