@@ -1,0 +1,49 @@
+# Crossings and CLKC skew
+
+The sign-off corners of `signoff/suwtof.toml` move the transistors, the supply, the temperature and the passives together, slow with high resistors and capacitors at 1.62 V and -40 C, fast with low ones at 1.98 V and 85 C. The ranges also allow the crossings in which one of them moves against the others. Each block's shortest bench is run once at each crossing, and the whole pixel is run at ff_hot with CLKC moved against CLKF. These runs are records kept outside CI, so they add no corner to the sign-off run.
+
+## Corners
+
+The crossing corners are defined in `benches/crossings.toml`, which includes `signoff/suwtof.toml` and adds three corners. The file sits outside `signoff/` because CI runs every configuration in that folder.
+
+| Corner | Transistors | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_low_rc | ss | 1.62 V | -40 C | low |
+| ff_hot_low_vdd | ff | 1.62 V | 85 C | low |
+| ff_hot_high_rc | ff | 1.98 V | 85 C | high |
+
+## Running the records
+
+`make crossings` runs the aqc, holdoff and trim benches at each crossing with `signoff sim benches/crossings.toml BENCH --corner NAME`. It writes each run to `build/crossings/BENCH.CORNER/` with its log beside it, collects the judged rows in `build/crossings/figures.csv`, and prints them as a table. `python3 benches/crossings.py table` prints the table again from that file.
+
+`make clkc-skew` runs the pixel bench at ff_hot twice, with CLKC 150 ps early and 150 ps late. The pixel bench reads the skew in picoseconds from `CLKC_SKEW_PS` (positive is late, 0 when unset) and prints it back as `clkc_skew_ps`, which the record checks. The figures go to `build/clkc_skew/figures.csv`, and `python3 benches/clkc_skew.py table` prints them.
+
+Both targets exit non-zero when a run gives no figure or a row is missed. A missed row is still written to the record with its figure.
+
+## Results at the crossings
+
+Every figure below is from the schematics with estimated wire loads, from one `make crossings` run on the present circuits (the first-cut fine TDC). Where a bench prints a figure more than once, the row shows the worst.
+
+| Bench | Figure | Limit | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
+|---|---|---|---|---|---|
+| aqc | quench_ns | at most 1.5 ns | 0.793 | 0.554 | 0.385 |
+| aqc | reset_ns | at most 1.5 ns | 0.514 | 0.611 | 0.386 |
+| holdoff | shortest_ns | at most 3 ns | 1.57 | 1.01 | 0.777 |
+| holdoff | longest_ns | at least 6 ns | 1938 | 85.5 | 11.4 |
+| trim | range_pct | at least 45% | 41.78, missed | 41.83, missed | 47.42 |
+| trim | step_max_pct | at most 3% | 2.75 | 2.81 | 3.16, missed |
+| trim | stage_mid_ps | | 249.4 | 188.2 | 192.5 |
+
+The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, longer than the 0.513 ns at ss_cold in the sign-off run of commit 416ce3c, because the reset switch of the fast hot corner has only 1.62 V of gate drive. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than the 2.50 us at ss_cold in that run, because the low capacitors shrink the ramp capacitor, and at ff_hot_high_rc it is 11.4 ns against 8.29 ns at ff_hot.
+
+The first-cut line misses its trim rows at all three crossings. Its mid-span delay spreads from 249 ps to 188 ps between ss_cold_low_rc and ff_hot_low_vdd, and the low passives narrow the range at both, while high passives at ff_hot_high_rc widen the range and the largest step. The trim row will be run again on the redesigned fine TDC.
+
+## Results with CLKC skew
+
+The pixel bench at ff_hot decodes the photon at 162.25 ns after calibrating on the two frames at 12.13 ns and 12.23 ns. The skew moves every CLKC edge against CLKF.
+
+| CLKC against CLKF | stop_error_lsb | Decoded code of the 162.25 ns frame | Run |
+|---|---|---|---|
+| 0 ps | SKEW_ZERO_ERROR | SKEW_ZERO_CODE | `signoff sim signoff/suwtof.toml pixel --corner ff_hot` |
+| 150 ps early | SKEW_EARLY_ERROR | SKEW_EARLY_CODE | `make clkc-skew` |
+| 150 ps late | SKEW_LATE_ERROR | SKEW_LATE_CODE | `make clkc-skew` |
