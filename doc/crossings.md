@@ -34,16 +34,18 @@ Every figure below is from the schematics with estimated wire loads, from one `m
 | trim | step_max_pct | at most 3% | 2.75 | 2.81 | 3.16, missed |
 | trim | stage_mid_ps | | 249.4 | 188.2 | 192.5 |
 
-The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, longer than the 0.513 ns at ss_cold in the sign-off run of commit 416ce3c, because the reset switch of the fast hot corner has only 1.62 V of gate drive. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than the 2.50 us at ss_cold in that run, because the low capacitors shrink the ramp capacitor, and at ff_hot_high_rc it is 11.4 ns against 8.29 ns at ff_hot.
+The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, where the hot reset switch has only 1.62 V of gate drive, and it is longer than the 0.513 ns at ss_cold in the sign-off run of commit 416ce3c. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than the 2.50 us at ss_cold in that run, because the low capacitors shrink the ramp capacitor, and at ff_hot_high_rc it is 11.4 ns against 8.29 ns at ff_hot.
 
-The first-cut line misses its trim rows at all three crossings. Its mid-span delay spreads from 249 ps to 188 ps between ss_cold_low_rc and ff_hot_low_vdd, and the low passives narrow the range at both, while high passives at ff_hot_high_rc widen the range and the largest step. The trim row will be run again on the redesigned fine TDC.
+The first-cut line misses its trim rows at all three crossings. Its mid-span delay runs from 249 ps at ss_cold_low_rc to 188 ps at ff_hot_low_vdd. The range is narrowest at the two crossings with low passives, and the largest step is widest at ff_hot_high_rc, where the range is widest too. The trim row will be run again on the redesigned fine TDC.
 
 ## Results with CLKC skew
 
-The pixel bench at ff_hot decodes the photon at 162.25 ns after calibrating on the two frames at 12.13 ns and 12.23 ns. The skew moves every CLKC edge against CLKF.
+The pixel bench at ff_hot decodes the photon at 162.25 ns after calibrating on the two frames at 12.13 ns and 12.23 ns, at trim code 31. The skew moves every CLKC edge against CLKF, so the bank that the decode takes from PH and the capture of the bank that changes at e2 both see CLKC off the CLKF edge.
 
-| CLKC against CLKF | stop_error_lsb | Decoded code of the 162.25 ns frame | Run |
+| CLKC against CLKF | stop_error_lsb | Codes of the three frames | Run |
 |---|---|---|---|
-| 0 ps | SKEW_ZERO_ERROR | SKEW_ZERO_CODE | `signoff sim signoff/suwtof.toml pixel --corner ff_hot` |
-| 150 ps early | SKEW_EARLY_ERROR | SKEW_EARLY_CODE | `make clkc-skew` |
-| 150 ps late | SKEW_LATE_ERROR | SKEW_LATE_CODE | `make clkc-skew` |
+| on the CLKF edge | 0.15 | 61, 62, 812 | `signoff sim signoff/suwtof.toml pixel --corner ff_hot` |
+| 150 ps early | 0.15 | 61, 62, 812 | `make clkc-skew` |
+| 150 ps late | 0.15 | 61, 62, 812 | `make clkc-skew` |
+
+Neither skew moves a code, and no frame decodes with ERR. Note that the power row is set at tt alone, but `signoff sim --corner ff_hot` judges it at ff_hot as well, and each of these runs reports it missed (1.10 to 1.12 mW). The record keeps the stop row and the decoded code only.
