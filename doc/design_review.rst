@@ -114,27 +114,27 @@ The whole pixel was run on transistors at tt and its project read against the pl
      - serious
      - The trim steps were unequal, the largest 1.024 times the mean at tt and 1.036 at ff_hot, so the range and step rows could not both pass at ff_hot.
      - Largest step at most 1.01 times the mean and the span between 45.0 and 46.0% at every corner.
-     - TODO
+     - The trim bench prints step_ratio (attempt 3 in ``doc/failures.md``). Rows trim_range and trim_step, still unmet (``signoff/pending``).
    * - T2
      - serious
      - The mid-span stage delay spread 2.73 times between ss_cold and ff_hot, more than the trim's own 2.64, so no code reached a 2.0 ns line at ff_hot.
      - Bias and stage redesigned together for a spread of at most 2.4 times.
-     - TODO
+     - The trim bench prints stage_mid_ps at every corner and at the crossings (``make crossings``). Row fine_dnl, unmet (``signoff/pending``).
    * - T3
      - serious
      - OUTB's wiring was estimated at 1 fF while the range at tt had about 1 fF of margin.
      - One slice drawn and extracted first, its wiring used before the span was centred, and the trim range held on the extracted fine TDC alone.
-     - TODO
+     - The fine TDC is drawn but its extracted netlist is not yet signed off (``signoff/pending``, drawn_core and fine_tdc).
    * - T4
      - minor
      - The APD bench model clamped the anode low for its first 10 ps, so no bench showed how the bistable AQC powers up.
      - A start-up bench ramps the supply with the APD biased and no clamp.
-     - TODO
+     - Row startup (``benches/startup.sp``), met at tt, ss_cold and ff_hot in ``signoff sim`` runs.
    * - T5
      - serious
      - The sign-off run took about 2.95 CPU hours before the model, logic, flow, layout and faults were added.
      - Shorter finelin frames, shorter pixel frames and a deliberate maximum time step, each checked against the codes it gives.
-     - TODO
+     - The pixel bench now runs at a 50 ps maximum step with 22 ns calibration frames and 8 ns frame-off time, with the same codes at tt. finelin is unchanged (``signoff/pending``, finelin_cpu). CPU times in ``README.md``.
    * - T6
      - minor
      - The RTL testbenches carried planted bugs as ``ifdef`` switches in project code.

@@ -18,7 +18,7 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-Every figure is from the schematics, with estimated wire loads, and comes from the whole `signoff run signoff/suwtof.toml` that `.ci/run` ran on a clean clone of commit 416ce3c. A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+Every figure is from the schematics, with estimated wire loads, and comes from the whole `signoff run signoff/suwtof.toml` that `.ci/run` ran on a clean clone of commit 416ce3c, except the startup row, which comes from `signoff sim` runs of that bench at each corner. A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -32,6 +32,7 @@ Every figure is from the schematics, with estimated wire loads, and comes from t
 | reset | aqc.reset_ns | at most 1.5 ns | 0.424 | 0.513 | 0.307 |
 | holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
 | holdoff_long | holdoff.longest_ns | at least 6 ns | 88.9 | 2502 | 8.29 |
+| startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
 | model | model.code_error_lsb | at most 1 LSB | not built | | |
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | not built | | |
 | flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
@@ -49,7 +50,7 @@ make pixel    # synthesise pixel_logic, then simulate the whole pixel at tt and 
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make signoff` runs the whole sign-off, as `.ci/run` does, and takes about an hour of CPU.
+`make crossings` and `make clkc-skew` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make signoff` runs the whole sign-off, as `.ci/run` does, and takes about an hour of CPU.
 
 ## Files
 
@@ -74,6 +75,7 @@ Measured on one thread at tt on this machine, as the user time of `signoff sim` 
 | holdoff | 1.7 s | 20 s |
 | trim | 59 s | 60 s |
 | finelin (trim search and 121 frames of 12 ns) | 235 s (258 s at ss_cold, 274 s at ff_hot) | 180 s |
-| pixel (trim search and 264 ns of three frames) | 1174 s | 600 s |
+| pixel (trim search and three frames at a 50 ps maximum step) | 788 s on a loaded machine, against 2210 s for the former bench in the same conditions | 600 s |
+| startup (two supply ramps at each corner) | a few seconds | |
 
 `signoff run` runs finelin 27 times (three corners, and eight mismatch samples at each) and the pixel three times, about 3 CPU hours in all with the other benches. On 8 cores the spec check of that run took 31 minutes, bounded by the longest pixel run. The pixel time was measured on the first fine TDC cut (`signoff sim signoff/suwtof.toml pixel --corner tt`), and the finelin and trim times on the present one.

@@ -74,3 +74,22 @@ The trim rows need 200 ps inside the span at every corner with the span between 
 2. Faster reset and four fixed units (the same bench): mid-span 201.8 / 356.7 / 130.6 ps, a spread of 2.73 times. range_pct 45.18 / 47.80 / 40.53% and step_max_pct 2.98 / 3.16 / 2.71%. finelin at ff_hot: code 31 gives a 1.84 ns line and dnl_max_lsb 0.60.
 
 The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt and ss (1.49 times, the capacitance corner and the width offset adding up), and the resistor adds about 1.18 times, so resistance times capacitance alone spreads 1.76 times. The swing over current of the transistors adds 1.5 to 1.6 times, because the reference current follows VDD less VGS and the detection threshold of the second inverter moves the same way. 31 steps inside the range and step window give at most 2.7 times. The span also drifts from 40.5 to 47.8%, because most of the fixed delay is not MIM. Trials on a six-stage deck outside the project: a falling ramp detected near VGS(VBN) brought the mid-code spread to 1.99 times, but a series switch and the second inverter added 160 ps that did not scale with the load and the span fell to about 20%. A third attempt should keep the starving device's source on the rail, detect at a threshold that tracks VDD less VGS(VBN), use larger MIM units (3 um units spread 1.41 times, 4 um 1.37 times) and keep the fixed load mostly MIM.
+3. Replica-biased ramp source and 3 um units (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`, schematic with the wiring of an extracted slice). An LVT NMOS reference on eight res_high_po segments feeds an LVT PMOS diode through a 1:139 copy of the stage switch, which biases a 139-finger LVT ramp source. A plain inverter detects the ramp, and the load is 3 um MIM units, three and a half fixed and 31 switched, with graded bottom-plate switches. Mid-span 202.9 / 337.2 / 144.4 ps at tt / ss_cold / ff_hot, a spread of 2.33 times (met), and 200 ps inside the span at every corner and at ff_hot with 1.62 V. range_pct 44.93 / 49.48 / 42.49%, step_max_pct 2.93 / 3.32 / 2.82%, largest over mean step 1.012 / 1.040 / 1.028. finelin without mismatch gave 0.10 LSB DNL at ff_hot and ss_cold. The span target (45.0 to 46.0%) and the step ratio target (1.01) are missed. The fixed load is still mostly not MIM: three and a half MIM units against about fifteen units of transistor, detector and wiring load, which follow the transistor and metal corners. The fixed load in units then moves by -3.2 and +2.0 units between the corners against a window of about ±0.4, and over half of that swing is wiring. The step tilt changes sign between corners, because the detector's lag depends on the input slope at ss and the switch RC dominates at ff. An ideal detector in a scratch deck held the fixed load within ±0.5 unit, so a fourth attempt needs a detector with little input capacitance and corner-independent sharpness, and less wiring on OUTB and under the bottom plates. This design is drawn (below) but not yet in the signed-off circuit, whose figures are still those of attempt 2.
+
+## Drawn fine TDC
+
+**Extracted netlist too slow to simulate.** The fine TDC of attempt 3 was drawn with klayout.db and passes DRC in KLayout and Magic and LVS, but one trim run on its extracted netlist took about 16 minutes against under 3 minutes on the schematic. Magic writes every finger as its own device (2,805 transistors, 1,669 of them ramp-source fingers), and ngspice spent 171 s expanding the kit's device subcircuits before the first time step. Identical fingers written as one instance with m and mult (mult keeps the kit's mismatch scaling) gave the same stage delay to the last digit (107.255 ps at code 0, tt) in 31 s instead of 229 s. Merging the fingers into one multi-finger device with the summed width instead moved the delay by 3%, because the kit's narrow-device threshold correction uses the instance width. With the finelin bench near 900 s a run on the attempt-3 schematic, the extracted sign-off is not yet inside the CPU budget.
+
+**Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
+
+## Benches
+
+**Finelin frames of 8 and 10 ns.** Neither keeps the codes. The STOP must stay high to 6.6 ns into the frame for the last codes, and the line needs 3.6 ns more to clear at ss_cold, so frames stay 12 ns. finelin now prints line_clear_ns.
+
+**Larger finelin time step.** A 100 ps or 200 ps cap moved stop 6 from code 9 to 8, so the cap stays at 50 ps.
+
+**Calibration frames of 20 ns.** The second frame started on the other CLKC phase. 22 ns frames keep every frame on the phase it had, and a test checks it.
+
+**Missed rows recorded as failed runs.** `signoff sim` exits 1 on a missed row, so the crossing record read a missed trim row as a failed run. Rows are now read whatever the exit status, and a non-zero exit counts as a failed run only when every row is met.
+
+**Trim steps jitter at reltol 1e-4.** On the attempt-3 stage the steps jittered by about 1% of a step. trtol 0.5 brings the jitter under 0.2% at three to four times the CPU time.
