@@ -22,10 +22,6 @@ XMN2S n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd
 * MP2S alone clears the line at about 0.35 ns a stage, so this NMOS lifts OUT towards VDD - Vt at once
 XMR OUT IN VDD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low threshold, so OUT passes half supply at ss_cold too
 
-* Wire load estimate
-CWB OUTB VSS 1f
-CWO OUT VSS 2f
-
 * Fixed load, four of the trim unit so that unit and fixed load track over corners
 * Four units put the span near 45.2 % at tt once the inverter, junction and reset load is counted
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
