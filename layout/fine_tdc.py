@@ -267,8 +267,8 @@ def stage_devices():
     p_row = [
         Mos("MP1S", "p", 32, 0.15, 4, "p1s", "VBP", "VDD"),
         Mos("MP1", "p", 24, 0.15, 4, "OUTB", "IN", "p1s"),
-        Mos("MP2S", "p", 8, 0.15, 2, "p2s", "VBP", "VDD"),
         Mos("MP2", "p", 4, 0.15, 2, "OUT", "OUTB", "p2s"),
+        Mos("MP2S", "p", 8, 0.15, 2, "p2s", "VBP", "VDD"),
     ]
     n_row = [
         Mos("MN1", "n", 8, 0.15, 2, "OUTB", "IN", "VSS"),
@@ -280,30 +280,34 @@ def stage_devices():
 
 
 def sampler_devices():
+    input_row = [
+        Mos("M1", "n", 1, 0.15, 1, "x1", "OUTB", "tail"),
+    ]
+    input_row_b = [
+        Mos("M2", "n", 1, 0.15, 1, "x2", "OUT", "tail"),
+    ]
     p_row = [
-        Mos("M7", "p", 0.42, 0.15, 1, "p1", "CLK", "VDD"),
         Mos("M5", "p", 0.6, 0.15, 1, "p1", "p2", "VDD"),
-        Mos("M9", "p", 0.42, 0.15, 1, "x1", "CLK", "VDD"),
         Mos("MA1", "p", 0.84, 0.15, 1, "Q", "p1", "VDD"),
         Mos("MA2", "p", 0.84, 0.15, 1, "Q", "QB", "VDD"),
         Mos("MB2", "p", 0.84, 0.15, 1, "QB", "Q", "VDD"),
         Mos("MB1", "p", 0.84, 0.15, 1, "QB", "p2", "VDD"),
-        Mos("M10", "p", 0.42, 0.15, 1, "x2", "CLK", "VDD"),
         Mos("M6", "p", 0.6, 0.15, 1, "p2", "p1", "VDD"),
+        Mos("M7", "p", 0.42, 0.15, 1, "p1", "CLK", "VDD"),
+        Mos("M9", "p", 0.42, 0.15, 1, "x1", "CLK", "VDD"),
+        Mos("M10", "p", 0.42, 0.15, 1, "x2", "CLK", "VDD"),
         Mos("M8", "p", 0.42, 0.15, 1, "p2", "CLK", "VDD"),
     ]
     n_row = [
         Mos("M3", "n", 0.6, 0.15, 1, "p1", "p2", "x1"),
-        Mos("M1", "n", 1, 0.15, 1, "x1", "OUTB", "tail"),
-        Mos("MT", "n", 1, 0.15, 1, "tail", "CLK", "VSS"),
-        Mos("M2", "n", 1, 0.15, 1, "x2", "OUT", "tail"),
         Mos("M4", "n", 0.6, 0.15, 1, "p2", "p1", "x2"),
         Mos("MA3", "n", 0.84, 0.15, 1, "Q", "p1", "qa"),
         Mos("MA4", "n", 0.84, 0.15, 1, "qa", "QB", "VSS"),
         Mos("MB4", "n", 0.84, 0.15, 1, "qb", "Q", "VSS"),
         Mos("MB3", "n", 0.84, 0.15, 1, "QB", "p2", "qb"),
+        Mos("MT", "n", 1, 0.15, 1, "tail", "CLK", "VSS"),
     ]
-    return p_row, n_row
+    return input_row, input_row_b, p_row, n_row
 
 
 # MIM array
@@ -407,7 +411,9 @@ def tune_lines():
 
 # Slice
 
-SLOTS = ["IN", "VSS", "p1", "x1", "Q", "CLK", "QB", "x2", "p2", "VDD", "OUTB", "OUT"]
+# Met3 columns that join the channels, placed over the terminals they serve
+SLOTS = {"VSS": 0.9, "x1": 2.5, "IN": 4.0, "OUTB": 6.0, "OUT": 8.8, "VDD": 10.0,
+         "x2": 10.8, "tail": 11.6, "p1": 12.4, "p2": 13.2, "Q": 14.0, "QB": 14.8, "CLK": 16.6}
 
 
 def draw_slice(layout):
@@ -418,11 +424,15 @@ def draw_slice(layout):
     array_top, capm_top = draw_array(layout, canvas)
 
     stage_p, stage_n = stage_devices()
-    sampler_p, sampler_n = sampler_devices()
+    input_a, input_b, sampler_p, sampler_n = sampler_devices()
+
+    # Keep the sampler's input pair in the stage's NMOS row, so OUTB and OUT stay in two channels,
+    # and its tail switch in the sampler's row, so the clock stays short
+    line_row = input_a + stage_n[:3] + input_b + stage_n[3:]
     units = [
-        Unit("n", "VSS", stage_n, ["VDD", "n2", "VBN", "IN|OUT", "OUTB"]),
-        Unit("p", "VDD", stage_p, ["OUTB", "IN", "OUT", "p1s", "p2s", "VBP"]),
-        Unit("n", "VSS", sampler_n, ["qa", "qb", "tail", "OUTB", "OUT", "x1", "x2", "p1", "p2", "CLK", "Q", "QB"]),
+        Unit("n", "VSS", line_row, ["OUTB", "VBN", "IN|OUT", "n2", "tail", "x1", "x2", "VDD"]),
+        Unit("p", "VDD", stage_p, ["OUTB", "VBP", "IN", "OUT", "p1s", "p2s"]),
+        Unit("n", "VSS", sampler_n, ["tail", "CLK", "p1", "p2", "x1", "x2", "Q", "QB", "qa", "qb"]),
         Unit("p", "VDD", sampler_p, ["p1", "p2", "x1", "x2", "CLK", "Q", "QB"]),
     ]
 
@@ -436,7 +446,7 @@ def draw_slice(layout):
     top = y
 
     # Join the channels, the rails and the array through met3 columns
-    slot_x = {net: snap(0.9 + i * (width - 1.8) / (len(SLOTS) - 1)) for i, net in enumerate(SLOTS)}
+    slot_x = SLOTS
     ends = {}
     for unit, base in zip(units, bases):
         for names in unit.tracks:
@@ -480,7 +490,7 @@ def draw_slice(layout):
         "IN": ("met2", 0.1, track_y(units[0], bases[0], "IN")),
         "OUT": ("met2", width - 0.1, track_y(units[0], bases[0], "OUT")),
         "CLK": ("met3", slot_x["CLK"], spine_y),
-        "Q": ("met2", slot_x["Q"], track_y(units[2], bases[2], "Q")),
+        "Q": ("met3", slot_x["Q"], track_y(units[2], bases[2], "Q")),
         "VBP": ("met2", 0.1, track_y(units[1], bases[1], "VBP")),
         "VBN": ("met2", 0.1, track_y(units[0], bases[0], "VBN")),
         "VDD": ("met1", 0.2, rails[1]),
