@@ -1,5 +1,8 @@
 * Fine TDC
 
+.include tdc_slice.sp
+.include delay_bias.sp
+
 .subckt fine_tdc STOP SCLK
 + TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 TUNE5 TUNE6 TUNE7 TUNE8 TUNE9 TUNE10
 + TUNE11 TUNE12 TUNE13 TUNE14 TUNE15 TUNE16 TUNE17 TUNE18 TUNE19 TUNE20 TUNE21
@@ -19,9 +22,6 @@ XKP1 sck1 SCLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XKN1 sck1 SCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKP2 spine sck1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ ten sampler clocks and the spine, edges near 50 ps
 XKN2 spine sck1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-
-* Wire load estimate
-CSPINE spine VSS 20f
 
 * Bias
 XBIAS VBP VBN VDD VSS delay_bias

@@ -175,15 +175,19 @@ def draw_mos(layout, device, cache={}):
 class Unit:
     """A rail, a row of one device type and the channel of tracks below it."""
 
-    def __init__(self, kind, rail, devices, tracks, gaps=None):
+    def __init__(self, kind, rail, devices, tracks, gaps=None, like=None):
         self.kind, self.rail, self.devices, self.tracks = kind, rail, devices, tracks
         self.gaps = gaps or {}
+        self.like = like
+        if like is not None:
+            self.tracks = tracks + [""] * (len(like.tracks) - len(tracks))
 
     def channel_height(self):
         return 0.5 + len(self.tracks) * TRACK
 
     def row_height(self):
-        return max(d.finger for d in self.devices)
+        own = max(d.finger for d in self.devices)
+        return max(own, self.like.row_height()) if self.like is not None else own
 
     def height(self):
         return self.channel_height() + 0.66 + self.row_height() + 0.45 + 0.7
@@ -196,11 +200,11 @@ def track_y(unit, y0, net):
     raise KeyError("%s has no track for %s" % (unit.rail, net))
 
 
-def draw_unit(layout, canvas, unit, y0, width, points):
-    """Draw one unit into the slice and record where each net reaches its track."""
+def draw_unit(layout, canvas, unit, y0, width, points, x_start=STRAP_COLUMN):
+    """Draw one unit and record where each net reaches its track."""
     row_y = y0 + unit.channel_height() + 0.66
     rail_y = row_y + unit.row_height() + 0.45
-    x = STRAP_COLUMN + 0.58
+    x = x_start + 0.58
     previous_lvt = None
     for device in unit.devices:
         if previous_lvt is not None and previous_lvt != device.lvt:
@@ -233,7 +237,7 @@ def draw_unit(layout, canvas, unit, y0, width, points):
     canvas.box("tap", 0.2, rail_y + 0.12, width - 0.2, rail_y + 0.45)
     canvas.box(tap_implant, 0, rail_y - 0.005, width, rail_y + 0.575)
     canvas.box("li", 0, rail_y + 0.2, width, rail_y + 0.37)
-    contact_row(canvas, "licon", 0.17, 0.17, rail_y + 0.285, 0.2, width - 0.2, 0.06)
+    contact_row(canvas, "licon", 0.17, 0.17, rail_y + 0.285, 0.2, width - 0.2, 0.12)
     contact_row(canvas, "mcon", 0.17, 0.19, rail_y + 0.285, 0, width, 0.12)
     canvas.box("met1", 0, rail_y + 0.05, width, rail_y + 0.6)
     implant = "nsdm" if unit.kind == "n" else "psdm"
@@ -409,6 +413,39 @@ def tune_lines():
     return lines
 
 
+# Blocks built from units
+
+def draw_units(layout, canvas, units, y, width, slots, buses=(), edges=None, x_start=STRAP_COLUMN):
+    """Stack units from y up, join their channels and rails through met3 columns at the slot x."""
+    points, rails, bases = {}, [], []
+    for unit in units:
+        bases.append(y)
+        rails.append(draw_unit(layout, canvas, unit, y, width, points, x_start))
+        y += unit.height()
+    ends = {}
+    for unit, base in zip(units, bases):
+        for names in unit.tracks:
+            for net in names.split("|"):
+                if net in slots and (unit.rail, base, net) in points:
+                    ty = track_y(unit, base, net)
+                    points[(unit.rail, base, net)].append(slots[net])
+                    via2(canvas, slots[net], ty)
+                    ends.setdefault(net, []).append(ty)
+    for unit, rail in zip(units, rails):
+        if unit.rail in slots:
+            stack(canvas, slots[unit.rail], rail, 1, 3)
+            ends.setdefault(unit.rail, []).append(rail)
+    for unit, base in zip(units, bases):
+        draw_tracks(canvas, unit, base, width, points, set(buses), (edges or {}).get(id(unit), {}))
+    return {"bases": bases, "rails": rails, "ends": ends, "top": y}
+
+
+def draw_columns(canvas, slots, ends):
+    for net, ys in ends.items():
+        if len(ys) > 1:
+            canvas.box("met3", slots[net] - M3_WIDTH / 2, min(ys) - 0.17, slots[net] + M3_WIDTH / 2, max(ys) + 0.17)
+
+
 # Slice
 
 # Met3 columns that join the channels, placed over the terminals they serve
@@ -416,81 +453,57 @@ SLOTS = {"VSS": 0.9, "x1": 2.5, "IN": 4.0, "OUTB": 6.0, "OUT": 8.8, "VDD": 10.0,
          "x2": 10.8, "tail": 11.6, "p1": 12.4, "p2": 13.2, "Q": 14.0, "QB": 14.8, "CLK": 16.6}
 
 
-def draw_slice(layout):
-    """Delay stage, sampler and MIM array; returns the cell and the positions of its ports."""
-    pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
-    width = ARRAY_COLUMNS * pitch_x
-    canvas = Canvas(layout, "slice")
-    array_top, capm_top = draw_array(layout, canvas)
-
+def slice_units():
     stage_p, stage_n = stage_devices()
     input_a, input_b, sampler_p, sampler_n = sampler_devices()
 
     # Keep the sampler's input pair in the stage's NMOS row, so OUTB and OUT stay in two channels,
     # and its tail switch in the sampler's row, so the clock stays short
     line_row = input_a + stage_n[:3] + input_b + stage_n[3:]
-    units = [
+    return [
         Unit("n", "VSS", line_row, ["OUTB", "VBN", "IN|OUT", "n2", "tail", "x1", "x2", "VDD"]),
         Unit("p", "VDD", stage_p, ["OUTB", "VBP", "IN", "OUT", "p1s", "p2s"]),
         Unit("n", "VSS", sampler_n, ["tail", "CLK", "p1", "p2", "x1", "x2", "Q", "QB", "qa", "qb"]),
         Unit("p", "VDD", sampler_p, ["p1", "p2", "x1", "x2", "CLK", "Q", "QB"]),
     ]
 
-    # Stack the units above the array, clear of the MIM plates
-    y = snap(max(array_top, capm_top + 1.5))
-    points, rails, bases = {}, [], []
-    for unit in units:
-        bases.append(y)
-        rails.append(draw_unit(layout, canvas, unit, y, width, points))
-        y += unit.height()
-    top = y
 
-    # Join the channels, the rails and the array through met3 columns
-    slot_x = SLOTS
-    ends = {}
-    for unit, base in zip(units, bases):
-        for names in unit.tracks:
-            for net in names.split("|"):
-                if net in slot_x and (unit.rail, base, net) in points:
-                    ty = track_y(unit, base, net)
-                    points[(unit.rail, base, net)].append(slot_x[net])
-                    via2(canvas, slot_x[net], ty)
-                    ends.setdefault(net, []).append(ty)
-    for unit, rail in zip(units, rails):
-        for net in ("VDD", "VSS"):
-            if unit.rail == net and net in slot_x:
-                stack(canvas, slot_x[net], rail, 1, 3)
-                ends.setdefault(net, []).append(rail)
+def draw_slice(layout):
+    """Delay stage, sampler and MIM array; returns the cell, its ports and its geometry."""
+    pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
+    width = ARRAY_COLUMNS * pitch_x
+    canvas = Canvas(layout, "slice")
+    array_top, capm_top = draw_array(layout, canvas)
+
+    # Stack the units above the array, clear of the MIM plates
+    units = slice_units()
+    y = snap(max(array_top, capm_top + 1.5))
+    built = draw_units(layout, canvas, units, y, width, SLOTS, ("VBP", "VBN"),
+                       {id(units[0]): {"IN": "left", "OUT": "right"}})
+    bases, rails, ends = built["bases"], built["rails"], built["ends"]
     spine_y = rails[-1]
     ends["CLK"].append(spine_y)
-    for net, ys in ends.items():
-        if len(ys) > 1:
-            canvas.box("met3", slot_x[net] - M3_WIDTH / 2, min(ys) - 0.17, slot_x[net] + M3_WIDTH / 2, max(ys) + 0.17)
-
-    # Draw the tracks, with the bias lines and the line across the slice
-    for unit, base in zip(units, bases):
-        draw_tracks(canvas, unit, base, width, points, {"VBP", "VBN"}, {"IN": "left", "OUT": "right"}
-                    if unit is units[0] else {})
+    draw_columns(canvas, SLOTS, ends)
 
     # Tie the array's VSS lines to the stage rail at the left edge
     canvas.box("met1", 0.1, 0, 0.4, rails[0] + 0.2)
 
     # Bring the MIM top plates to OUTB on met4
     outb_y = track_y(units[0], bases[0], "OUTB")
-    via3(canvas, slot_x["OUTB"], outb_y)
+    via3(canvas, SLOTS["OUTB"], outb_y)
     strap_y = capm_top + 0.5
     x_first = (pitch_x - UNIT) / 2 + UNIT / 2
     canvas.box("met4", x_first - 0.3, strap_y - 0.3, width - pitch_x + x_first + 0.3, strap_y + 0.3)
     for column in range(ARRAY_COLUMNS):
         xc = column * pitch_x + x_first
         canvas.box("met4", xc - 0.3, cap_y + UNIT / 2, xc + 0.3, strap_y)
-    canvas.box("met4", slot_x["OUTB"] - 0.3, strap_y, slot_x["OUTB"] + 0.3, outb_y + 0.17)
+    canvas.box("met4", SLOTS["OUTB"] - 0.3, strap_y, SLOTS["OUTB"] + 0.3, outb_y + 0.17)
 
     ports = {
         "IN": ("met2", 0.1, track_y(units[0], bases[0], "IN")),
         "OUT": ("met2", width - 0.1, track_y(units[0], bases[0], "OUT")),
-        "CLK": ("met3", slot_x["CLK"], spine_y),
-        "Q": ("met3", slot_x["Q"], track_y(units[2], bases[2], "Q")),
+        "CLK": ("met3", SLOTS["CLK"], spine_y),
+        "Q": ("met3", SLOTS["Q"], track_y(units[2], bases[2], "Q")),
         "VBP": ("met2", 0.1, track_y(units[1], bases[1], "VBP")),
         "VBN": ("met2", 0.1, track_y(units[0], bases[0], "VBN")),
         "VDD": ("met1", 0.2, rails[1]),
@@ -498,14 +511,247 @@ def draw_slice(layout):
     }
     for name, ty in tune_lines().items():
         ports[name] = ("met2", 0.1, ty)
-    geometry = {"width": width, "height": top, "spine_y": spine_y, "clk_x": slot_x["CLK"],
-                "sampler_vss": rails[2], "rails": rails}
+    geometry = {"width": width, "height": built["top"], "spine_y": spine_y, "units": units,
+                "bases": bases, "rails": rails, "array_top": array_top, "capm_top": capm_top}
     return canvas, ports, geometry
 
 
-def write_slice(path):
+# Input buffer and sampler clock buffer
+
+def draw_input_buffer(layout, slice_geometry):
+    """Three inverters from STOP to the first slice, in the stage's rows so the rails run on."""
+    units = slice_geometry["units"]
+    width = 9.0
+    canvas = Canvas(layout, "input_buffer")
+    n_row = [
+        Mos("BN1", "n", 0.5, 0.15, 1, "sb1", "STOP", "VSS"),
+        Mos("BN2", "n", 1, 0.15, 1, "sb2", "sb1", "VSS"),
+        Mos("BN3", "n", 2, 0.15, 1, "tap_in", "sb2", "VSS"),
+    ]
+    p_row = [
+        Mos("BP1", "p", 1, 0.15, 1, "sb1", "STOP", "VDD"),
+        Mos("BP2", "p", 2, 0.15, 1, "sb2", "sb1", "VDD"),
+        Mos("BP3", "p", 4, 0.15, 2, "tap_in", "sb2", "VDD"),
+    ]
+    buffer_units = [
+        Unit("n", "VSS", n_row, ["", "", "tap_in", "sb2", "sb1", "STOP"], like=units[0]),
+        Unit("p", "VDD", p_row, ["", "", "tap_in", "sb2", "sb1", "STOP"], like=units[1]),
+    ]
+    slots = {"STOP": 1.0, "sb1": 3.4, "sb2": 5.2, "tap_in": 7.6}
+    built = draw_units(layout, canvas, buffer_units, slice_geometry["bases"][0], width, slots, (),
+                       {id(buffer_units[0]): {"tap_in": "right", "STOP": "left"}}, x_start=0.2)
+    draw_columns(canvas, slots, built["ends"])
+    stop_y = track_y(buffer_units[0], built["bases"][0], "STOP")
+    return canvas, width, {"STOP": ("met2", 0.1, stop_y)}
+
+
+def draw_clock_buffer(layout, slice_geometry, feed_x):
+    """Two inverters from SCLK to the spine, placed over the middle of the row."""
+    canvas = Canvas(layout, "clock_buffer")
+    width = 12.0
+    rails = slice_geometry["rails"]
+    spine_y = slice_geometry["spine_y"]
+
+    # Share the slice's VSS and VDD columns, and keep the inputs clear of the feed
+    slots = {"VSS": SLOTS["VSS"], "VDD": SLOTS["VDD"], "spine": feed_x}
+    free = [x for x in (2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0) if abs(x - feed_x) > 0.8]
+    slots["SCLK"], slots["sck1"] = free[0], free[2]
+    n_row = [
+        Mos("KN1", "n", 0.5, 0.15, 1, "sck1", "SCLK", "VSS"),
+        Mos("KN2", "n", 3, 0.15, 2, "spine", "sck1", "VSS"),
+    ]
+    p_row = [
+        Mos("KP1", "p", 1, 0.15, 1, "sck1", "SCLK", "VDD"),
+        Mos("KP2", "p", 6, 0.15, 2, "spine", "sck1", "VDD"),
+    ]
+    units = [
+        Unit("n", "VSS", n_row, ["spine", "sck1", "SCLK"]),
+        Unit("p", "VDD", p_row, ["spine", "sck1", "SCLK"]),
+    ]
+    built = draw_units(layout, canvas, units, slice_geometry["height"], width, slots, (),
+                       {id(units[0]): {"SCLK": "left"}}, x_start=0.2)
+    ends = built["ends"]
+    ends["spine"].append(spine_y)
+    ends["VSS"].append(rails[2])
+    ends["VDD"].append(rails[3])
+    draw_columns(canvas, slots, ends)
+    via3(canvas, feed_x, spine_y)
+    return canvas, {"SCLK": ("met2", 0.1, track_y(units[0], built["bases"][0], "SCLK"))}
+
+
+# Bias
+
+def draw_resistor(canvas, x0, y, length):
+    """A high-resistance poly resistor along x with its two heads; returns the head centres."""
+    head = 2.1
+    x1 = x0 + 2 * head + length
+    canvas.box("poly", x0, y - 0.175, x1, y + 0.175)
+    canvas.box("polyres", x0 + head, y - 0.175, x1 - head, y + 0.175)
+    for start in (x0, x1 - head):
+        canvas.box("licon", start + 0.05, y - 0.095, start + 2.05, y + 0.095)
+        canvas.box("li", start - 0.03, y - 0.175, start + 2.13, y + 0.175)
+        contact_row(canvas, "mcon", 0.17, 0.19, y, start, start + head, 0.1)
+        canvas.box("met1", start, y - 0.145, start + head, y + 0.145)
+    return (x0 + head / 2, y), (x1 - head / 2, y)
+
+
+def draw_mim_plate(canvas, x0, y0, side):
+    """A large MIM capacitor; returns the met3 plate box."""
+    canvas.box("capm", x0, y0, x0 + side, y0 + side)
+    canvas.box("met3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
+    canvas.box("met4", x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
+    count = int(math.floor((side - 0.6 - 0.2) / 0.8)) + 1
+    start = snap(x0 + (side - count * 0.2 - (count - 1) * 0.6) / 2)
+    for i in range(count):
+        for j in range(count):
+            canvas.square("via3", start + 0.1 + i * 0.8, start - x0 + y0 + 0.1 + j * 0.8, 0.2)
+
+
+BIAS_RESISTOR = 40.0
+BIAS_CAP = 20.0
+BIAS_SLOTS = {"VDD": 1.5, "VBN": 2.6, "VBP": 5.5}
+
+
+def draw_bias(layout, slice_geometry):
+    """delay_bias beside the last slice, on the slices' rails and bias tracks."""
+    units = slice_geometry["units"]
+    canvas = Canvas(layout, "delay_bias")
+    x0 = 1.3
+    width = x0 + 4.2 + BIAS_RESISTOR + 1.0
+
+    # Draw the four resistors in series from VDD to VBN, folded at alternate ends
+    heads = []
+    pitch = 1.2
+    for i in range(4):
+        heads.append(draw_resistor(canvas, x0, 1.2 + i * pitch, BIAS_RESISTOR))
+    top = 1.2 + 3 * pitch
+    x1 = x0 + 4.2 + BIAS_RESISTOR
+    canvas.box("rpm", x0 - 0.3, 1.2 - 0.5, x1 + 0.3, top + 0.5)
+    canvas.box("psdm", x0 - 0.11, 1.2 - 0.285, x1 + 0.11, top + 0.285)
+    canvas.box("npc", x0 - 0.095, 1.2 - 0.27, x1 + 0.095, top + 0.27)
+    for first, side in ((0, 1), (1, 0), (2, 1)):
+        hx = heads[first][side][0]
+        canvas.box("met1", hx - 0.3, heads[first][side][1], hx + 0.3, heads[first + 1][side][1])
+
+    # Place the two decoupling capacitors above the resistors
+    cap_y = top + 2.4
+    xcn = 4.6
+    xcp = xcn + BIAS_CAP + 1.6
+    draw_mim_plate(canvas, xcn, cap_y, BIAS_CAP)
+    draw_mim_plate(canvas, xcp, cap_y, BIAS_CAP)
+    width = max(width, xcp + BIAS_CAP + 1.0)
+
+    # Draw the mirror devices in the stage rows
+    n_row = [
+        Mos("MND", "n", 0.42, 1, 1, "VBN", "VBN", "VSS"),
+        Mos("MNM", "n", 1.68, 1, 4, "VBP", "VBN", "VSS"),
+    ]
+    p_row = [
+        Mos("MPD", "p", 0.42, 0.15, 1, "VBP", "VBP", "VDD"),
+    ]
+    bias_units = [
+        Unit("n", "VSS", n_row, ["", "VBN", "", "VBP"], like=units[0]),
+        Unit("p", "VDD", p_row, ["", "VBP"], like=units[1]),
+    ]
+    built = draw_units(layout, canvas, bias_units, slice_geometry["bases"][0], width, BIAS_SLOTS,
+                       ("VBN", "VBP"), x_start=7.0)
+    ends, rails = built["ends"], built["rails"]
+
+    # Join the resistor chain ends, the capacitor plates and the VSS line to the columns
+    vdd_head, vbn_head = heads[0][0], heads[3][0]
+    stack(canvas, BIAS_SLOTS["VDD"], vdd_head[1], 1, 3)
+    ends["VDD"].append(vdd_head[1])
+    stack(canvas, BIAS_SLOTS["VBN"], vbn_head[1], 1, 3)
+    ends["VBN"].append(vbn_head[1])
+    cap_middle = cap_y + BIAS_CAP / 2
+    via3(canvas, BIAS_SLOTS["VBN"], cap_middle)
+    canvas.box("met4", BIAS_SLOTS["VBN"] - 0.3, cap_middle - 0.3, xcn + 1.0, cap_middle + 0.3)
+    vbp_low = slice_geometry["capm_top"] + 1.5
+    ends["VBP"].append(vbp_low)
+    via3(canvas, BIAS_SLOTS["VBP"], vbp_low)
+    canvas.box("met4", BIAS_SLOTS["VBP"] - 0.3, vbp_low - 0.3, xcp + 1.0, vbp_low + 0.3)
+    canvas.box("met4", xcp + 0.4, cap_y + BIAS_CAP - 1.0, xcp + 1.0, vbp_low + 0.3)
+    draw_columns(canvas, BIAS_SLOTS, ends)
+
+    # Tie the XCN bottom plate to a VSS line under the resistors
+    canvas.box("tap", 0, 0.095, width - 0.2, 0.385)
+    canvas.box("psdm", 0, -0.03, width, 0.51)
+    canvas.box("li", 0, 0.155, width - 0.2, 0.325)
+    contact_row(canvas, "licon", 0.17, 0.17, 0.24, 0.2, width - 0.2, 0.12)
+    contact_row(canvas, "mcon", 0.17, 0.19, 0.24, 0.2, width - 0.2, 0.12)
+    canvas.box("met1", 0, 0, width, 0.48)
+    tab_x = xcn + BIAS_CAP / 2
+    canvas.box("met3", tab_x - 0.3, cap_y - 0.6, tab_x + 0.3, cap_y)
+    stack(canvas, tab_x, cap_y - 0.4, 1, 3)
+    canvas.box("met1", tab_x - 0.15, 0, tab_x + 0.15, cap_y - 0.4)
+
+    # Tie the XCP bottom plate up to the VDD rail
+    plate_x = xcp + BIAS_CAP - 1.0
+    canvas.box("met3", plate_x - 0.3, cap_y + BIAS_CAP, plate_x + 0.3, rails[1] + 0.17)
+    stack(canvas, plate_x, rails[1], 1, 3)
+    return canvas, width
+
+
+# Whole block
+
+def draw_fine_tdc(layout):
+    core, slice_ports, geometry = draw_slice(layout)
+    pitch = geometry["width"]
+    buffer, buffer_width, ports = draw_input_buffer(layout, geometry)
+    bias, bias_width = draw_bias(layout, geometry)
+    top = Canvas(layout, "fine_tdc")
+
+    # Place the input buffer, the twelve slices and the bias in one row
+    top.place(buffer)
+    row_x = buffer_width
+    for k in range(12):
+        top.place(core, row_x + k * pitch, 0)
+    top.place(bias, row_x + 12 * pitch, 0)
+
+    # Run the spine over the live samplers, fed from the clock buffer at their middle
+    clk_x = [row_x + k * pitch + SLOTS["CLK"] for k in range(12)]
+    spine_y = geometry["spine_y"]
+    top.box("met4", clk_x[1] - 0.3, spine_y - 0.3, clk_x[10] + 0.3, spine_y + 0.3)
+    for k in range(1, 11):
+        via3(top, clk_x[k], spine_y)
+    feed_x = snap((clk_x[1] + clk_x[10]) / 2 - (row_x + 6 * pitch))
+    clock, clock_ports = draw_clock_buffer(layout, geometry, feed_x)
+    top.place(clock, row_x + 6 * pitch, 0)
+
+    # Tie the dummy samplers' clocks to VSS
+    for k in (0, 11):
+        stack(top, clk_x[k], geometry["rails"][2], 1, 3)
+
+    # Label the ports
+    for name, (layer, x, y) in ports.items():
+        top.label(layer, name, x, y)
+    for name, (layer, x, y) in clock_ports.items():
+        top.label(layer, name, row_x + 6 * pitch + x, y)
+    for name, (layer, x, y) in slice_ports.items():
+        if name.startswith("TUNE") or name in ("VDD", "VSS"):
+            top.label(layer, name, row_x + x, y)
+    layer, x, y = slice_ports["Q"]
+    for k in range(1, 11):
+        top.label(layer, "Q%d" % k, row_x + k * pitch + x, y)
+    return top, row_x + 12 * pitch + bias_width
+
+
+def new_layout():
     layout = db.Layout()
     layout.dbu = 0.001
+    return layout
+
+
+def write_fine_tdc(path):
+    layout = new_layout()
+    top, width = draw_fine_tdc(layout)
+    layout.write(path)
+    box = top.cell.dbbox()
+    print("layout: wrote %s (%.1f x %.1f um)" % (path, box.width(), box.height()))
+
+
+def write_slice(path):
+    layout = new_layout()
     core, ports, geometry = draw_slice(layout)
     top = Canvas(layout, "tdc_slice")
     top.place(core)
@@ -517,9 +763,12 @@ def write_slice(path):
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--slice", help="write the slice alone to this GDS")
     parser.add_argument("--output", default="build/layout/fine_tdc.gds")
+    parser.add_argument("--slice", help="write the slice alone to this GDS")
     arguments = parser.parse_args()
+    path = arguments.slice or arguments.output
+    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     if arguments.slice:
-        os.makedirs(os.path.dirname(arguments.slice) or ".", exist_ok=True)
-        write_slice(arguments.slice)
+        write_slice(path)
+    else:
+        write_fine_tdc(path)
