@@ -316,17 +316,24 @@ def sampler_devices():
 
 # MIM array
 
-def array_geometry():
-    pitch_x = UNIT + 1.5
-    tab_y = 2.0 + (ARRAY_COLUMNS - 1) * 0.34 + 0.42
-    cap_y = tab_y + 0.25
-    pitch_y = snap(max(UNIT + 1.8, tab_y + 0.32))
-    rows = int(math.ceil((FIXED_UNITS + TRIM_UNITS) / ARRAY_COLUMNS))
-    return pitch_x, pitch_y, tab_y, cap_y, rows
+SWITCH_FINGER = 0.42
 
 
 def tune_y(column):
-    return 2.0 + column * 0.34
+    return 0.8 + column * 0.34
+
+
+def array_geometry():
+    """Unit pitch and heights of the switch, the via tab and the capm in one array position."""
+    pitch_x = UNIT + 1.5
+    switch_y = tune_y(ARRAY_COLUMNS - 1) + 0.29
+    tab_y = switch_y + SWITCH_FINGER + 0.3
+    cap_y = tab_y + 0.25
+
+    # Keep each bottom plate clear of the next row's TUNE lines, which would load the open units
+    pitch_y = snap(max(UNIT + 1.8, cap_y + UNIT + 0.14 + 0.3 - (tune_y(0) - 0.07)))
+    rows = int(math.ceil((FIXED_UNITS + TRIM_UNITS) / ARRAY_COLUMNS))
+    return pitch_x, pitch_y, tab_y, cap_y, rows
 
 
 def draw_mim(layout):
@@ -368,18 +375,18 @@ def draw_array_cell(layout, mim, switch, column, fixed):
         canvas.box("met1", middle - 0.115, 0.3, middle + 0.115, tab_y)
         return canvas
 
-    # Place the switch with its bar up, drain under the tab
+    # Place the switch above the TUNE lines, drain under the tab, sources down to the VSS line
     cell, strips, gate = switch
     x = middle - strips[1][0]
-    top = 1.32
-    canvas.place(cell, x, top, mirror=True)
+    bottom = tune_y(ARRAY_COLUMNS - 1) + 0.29
+    canvas.place(cell, x, bottom)
     for i, (sx, s0, s1) in enumerate(strips):
         if i % 2 == 0:
-            canvas.box("met1", x + sx - 0.115, 0.3, x + sx + 0.115, top - s0 - 0.1)
+            canvas.box("met1", x + sx - 0.115, 0.3, x + sx + 0.115, bottom + s1 - 0.1)
         else:
-            canvas.box("met1", x + sx - 0.115, top - s1 + 0.1, x + sx + 0.115, tab_y)
+            canvas.box("met1", x + sx - 0.115, bottom + s0 + 0.1, x + sx + 0.115, tab_y)
     gx, gy = gate
-    canvas.box("met1", x + gx - 0.115, top - gy, x + gx + 0.115, tune_y(column))
+    canvas.box("met1", x + gx - 0.115, tune_y(column), x + gx + 0.115, bottom + gy)
     via1(canvas, x + gx, tune_y(column))
     return canvas
 
@@ -388,7 +395,7 @@ def draw_array(layout, canvas):
     """The stage's MIM units in rows, fixed units first; returns the top of the array."""
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
     mim = draw_mim(layout)
-    switch = draw_mos(layout, Mos("MU", "n", 0.84, 0.15, 2, "b", "TUNE", "VSS"))
+    switch = draw_mos(layout, Mos("MU", "n", 2 * SWITCH_FINGER, 0.15, 2, "b", "TUNE", "VSS"))
     cells = {}
     width = ARRAY_COLUMNS * pitch_x
     for index in range(FIXED_UNITS + TRIM_UNITS):
