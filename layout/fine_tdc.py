@@ -495,16 +495,21 @@ def draw_slice(layout):
     # Tie the array's VSS lines to the stage rail at the left edge
     canvas.box("met1", 0.1, 0, 0.4, rails[0] + 0.2)
 
-    # Bring the MIM top plates to OUTB on met4
+    # Bring the MIM top plates to OUTB on met4, along each row and up one column
     outb_y = track_y(units[0], bases[0], "OUTB")
     via3(canvas, SLOTS["OUTB"], outb_y)
-    strap_y = capm_top + 0.5
     x_first = (pitch_x - UNIT) / 2 + UNIT / 2
-    canvas.box("met4", x_first - 0.3, strap_y - 0.3, width - pitch_x + x_first + 0.3, strap_y + 0.3)
-    for column in range(ARRAY_COLUMNS):
-        xc = column * pitch_x + x_first
-        canvas.box("met4", xc - 0.3, cap_y + UNIT / 2, xc + 0.3, strap_y)
-    canvas.box("met4", SLOTS["OUTB"] - 0.3, strap_y, SLOTS["OUTB"] + 0.3, outb_y + 0.17)
+    count = FIXED_UNITS + TRIM_UNITS
+    spine = min(range(ARRAY_COLUMNS), key=lambda c: abs(c * pitch_x + x_first - SLOTS["OUTB"]))
+    for row in range(rows):
+        last = max(spine, min(ARRAY_COLUMNS, count - row * ARRAY_COLUMNS) - 1)
+        yc = row * pitch_y + cap_y + UNIT / 2
+        canvas.box("met4", x_first - 0.2, yc - 0.2, last * pitch_x + x_first + 0.2, yc + 0.2)
+    xc = spine * pitch_x + x_first
+    strap_y = capm_top + 0.5
+    canvas.box("met4", xc - 0.2, cap_y + UNIT / 2, xc + 0.2, strap_y + 0.2)
+    canvas.box("met4", min(xc, SLOTS["OUTB"]) - 0.2, strap_y - 0.2, max(xc, SLOTS["OUTB"]) + 0.2, strap_y + 0.2)
+    canvas.box("met4", SLOTS["OUTB"] - 0.2, strap_y - 0.2, SLOTS["OUTB"] + 0.2, outb_y + 0.17)
 
     ports = {
         "IN": ("met2", 0.1, track_y(units[0], bases[0], "IN")),
