@@ -7,10 +7,10 @@ import os
 import klayout.db as db
 
 # MIM unit side (um) and the number of fixed units in each stage
-UNIT = 2.0
-FIXED_UNITS = 4
+UNIT = 3.0
+FIXED_UNITS = 12
 TRIM_UNITS = 31
-ARRAY_COLUMNS = 5
+ARRAY_COLUMNS = 6
 
 GRID = 0.005
 
@@ -269,16 +269,13 @@ def draw_tracks(canvas, unit, y0, width, points, buses, edges):
 
 def stage_devices():
     p_row = [
-        Mos("MP1S", "p", 32, 0.15, 4, "p1s", "VBP", "VDD"),
+        Mos("MP1S", "p", 100, 0.15, 10, "p1s", "VBP", "VDD"),
         Mos("MP1", "p", 24, 0.15, 4, "OUTB", "IN", "p1s"),
-        Mos("MP2", "p", 4, 0.15, 2, "OUT", "OUTB", "p2s"),
-        Mos("MP2S", "p", 8, 0.15, 2, "p2s", "VBP", "VDD"),
+        Mos("MP2", "p", 24, 0.15, 4, "OUT", "OUTB", "VDD"),
     ]
     n_row = [
-        Mos("MN1", "n", 8, 0.15, 2, "OUTB", "IN", "VSS"),
-        Mos("MR", "n", 4, 0.15, 2, "OUT", "IN", "VDD", lvt=True),
-        Mos("MN2", "n", 12, 0.15, 2, "OUT", "OUTB", "n2", lvt=True),
-        Mos("MN2S", "n", 32, 0.15, 4, "n2", "VBN", "VSS"),
+        Mos("MN1", "n", 6, 0.15, 2, "OUTB", "IN", "VSS"),
+        Mos("MN2", "n", 8, 0.15, 2, "OUT", "OUTB", "VSS"),
     ]
     return p_row, n_row
 
@@ -316,22 +313,24 @@ def sampler_devices():
 
 # MIM array
 
-SWITCH_FINGER = 0.42
+SWITCH_FINGER = 0.84
+TUNE_BASE = 0.8
+TUNE_PITCH = 0.34
 
 
 def tune_y(column):
-    return 0.8 + column * 0.34
+    return TUNE_BASE + column * TUNE_PITCH
 
 
 def array_geometry():
     """Unit pitch and heights of the switch, the via tab and the capm in one array position."""
     pitch_x = UNIT + 1.5
-    switch_y = tune_y(ARRAY_COLUMNS - 1) + 0.29
+    switch_y = TUNE_BASE + (ARRAY_COLUMNS - 1) * TUNE_PITCH + 0.29
     tab_y = switch_y + SWITCH_FINGER + 0.3
     cap_y = tab_y + 0.25
 
     # Keep each bottom plate clear of the next row's TUNE lines, which would load the open units
-    pitch_y = snap(max(UNIT + 1.8, cap_y + UNIT + 0.14 + 0.3 - (tune_y(0) - 0.07)))
+    pitch_y = snap(max(UNIT + 1.8, cap_y + UNIT + 0.14 + 0.3 - (TUNE_BASE - 0.07)))
     rows = int(math.ceil((FIXED_UNITS + TRIM_UNITS) / ARRAY_COLUMNS))
     return pitch_x, pitch_y, tab_y, cap_y, rows
 
@@ -378,7 +377,7 @@ def draw_array_cell(layout, mim, switch, column, fixed):
     # Place the switch above the TUNE lines, drain under the tab, sources down to the VSS line
     cell, strips, gate = switch
     x = middle - strips[1][0]
-    bottom = tune_y(ARRAY_COLUMNS - 1) + 0.29
+    bottom = TUNE_BASE + (ARRAY_COLUMNS - 1) * TUNE_PITCH + 0.29
     canvas.place(cell, x, bottom)
     for i, (sx, s0, s1) in enumerate(strips):
         if i % 2 == 0:
@@ -456,8 +455,11 @@ def draw_columns(canvas, slots, ends):
 # Slice
 
 # Met3 columns that join the channels, placed over the terminals they serve
-SLOTS = {"VSS": 0.9, "x1": 2.5, "IN": 4.0, "OUTB": 6.0, "OUT": 8.8, "VDD": 10.0,
-         "x2": 10.8, "tail": 11.6, "p1": 12.4, "p2": 13.2, "Q": 14.0, "QB": 14.8, "CLK": 16.6}
+SLOTS = {"VSS": 0.9, "x1": 2.5, "p1": 3.3, "IN": 5.2, "Q": 5.9, "OUTB": 6.6, "QB": 7.4,
+         "x2": 8.9, "p2": 9.7, "tail": 10.5, "OUT": 11.5, "CLK": 13.9, "VDD": 15.0}
+
+# Columns of the sampler clock buffer, clear of the slice's columns over the sampler
+CLOCK_SLOTS = {"VSS": 11.5, "VDD": 15.0}
 
 
 def slice_units():
@@ -466,10 +468,10 @@ def slice_units():
 
     # Keep the sampler's input pair in the stage's NMOS row, so OUTB and OUT stay in two channels,
     # and its tail switch in the sampler's row, so the clock stays short
-    line_row = input_a + stage_n[:3] + input_b + stage_n[3:]
+    line_row = input_a + stage_n + input_b
     return [
-        Unit("n", "VSS", line_row, ["OUTB", "VBN", "IN|OUT", "n2", "tail", "x1", "x2", "VDD"]),
-        Unit("p", "VDD", stage_p, ["OUTB", "VBP", "IN", "OUT", "p1s", "p2s"]),
+        Unit("n", "VSS", line_row, ["OUTB", "VBN", "IN|OUT", "tail", "x1", "x2"]),
+        Unit("p", "VDD", stage_p, ["OUTB", "VBP", "IN", "OUT", "p1s"]),
         Unit("n", "VSS", sampler_n, ["tail", "CLK", "p1", "p2", "x1", "x2", "Q", "QB", "qa", "qb"]),
         Unit("p", "VDD", sampler_p, ["p1", "p2", "x1", "x2", "CLK", "Q", "QB"]),
     ]
@@ -547,7 +549,7 @@ def draw_input_buffer(layout, slice_geometry):
     ]
     buffer_units = [
         Unit("n", "VSS", n_row, ["", "", "tap_in", "sb2", "sb1", "STOP"], like=units[0]),
-        Unit("p", "VDD", p_row, ["", "", "tap_in", "sb2", "sb1", "STOP"], like=units[1]),
+        Unit("p", "VDD", p_row, ["", "tap_in", "sb2", "sb1", "STOP"], like=units[1]),
     ]
     slots = {"STOP": 1.0, "sb1": 3.4, "sb2": 5.2, "tap_in": 7.6}
     built = draw_units(layout, canvas, buffer_units, slice_geometry["bases"][0], width, slots, (),
@@ -560,12 +562,12 @@ def draw_input_buffer(layout, slice_geometry):
 def draw_clock_buffer(layout, slice_geometry, feed_x):
     """Two inverters from SCLK to the spine, placed over the middle of the row."""
     canvas = Canvas(layout, "clock_buffer")
-    width = 12.0
+    width = 16.0
     rails = slice_geometry["rails"]
     spine_y = slice_geometry["spine_y"]
 
-    # Share the slice's VSS and VDD columns, and keep the inputs clear of the feed
-    slots = {"VSS": SLOTS["VSS"], "VDD": SLOTS["VDD"], "spine": feed_x}
+    # Land on the slice's sampler rails, and keep the inputs clear of the feed
+    slots = dict(CLOCK_SLOTS, spine=feed_x)
     free = [x for x in (2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0) if abs(x - feed_x) > 0.8]
     slots["SCLK"], slots["sck1"] = free[0], free[2]
     n_row = [
@@ -586,6 +588,8 @@ def draw_clock_buffer(layout, slice_geometry, feed_x):
     ends["spine"].append(spine_y)
     ends["VSS"].append(rails[2])
     ends["VDD"].append(rails[3])
+    stack(canvas, slots["VSS"], rails[2], 1, 3)
+    stack(canvas, slots["VDD"], rails[3], 1, 3)
     draw_columns(canvas, slots, ends)
     via3(canvas, feed_x, spine_y)
     return canvas, {"SCLK": ("met2", 0.1, track_y(units[0], built["bases"][0], "SCLK"))}
