@@ -342,12 +342,14 @@ def draw_mim(layout):
     x0 = (pitch_x - UNIT) / 2
     canvas.box("capm", x0, cap_y, x0 + UNIT, cap_y + UNIT)
     canvas.box("met3", x0 - 0.14, tab_y - 0.17, x0 + UNIT + 0.14, cap_y + UNIT + 0.14)
-    canvas.box("met4", x0 + 0.1, cap_y + 0.1, x0 + UNIT - 0.1, cap_y + UNIT - 0.1)
-    count = int(math.floor((UNIT - 0.6 - 0.2) / 0.4)) + 1
-    start = snap(x0 + (UNIT - count * 0.2 - (count - 1) * 0.2) / 2)
-    for i in range(count):
-        for j in range(count):
-            canvas.square("via3", start + 0.1 + i * 0.4, snap(cap_y + (start - x0)) + 0.1 + j * 0.4, 0.2)
+
+    # Contact the top plate through a small via3 cluster at its centre, so the met4 over it
+    # stays well inside the capm and adds little fringe to the bottom plate and substrate
+    xc, yc = pitch_x / 2, cap_y + UNIT / 2
+    for dx in (-0.2, 0.2):
+        for dy in (-0.2, 0.2):
+            canvas.square("via3", xc + dx, yc + dy, 0.2)
+    canvas.box("met4", xc - 0.365, yc - 0.365, xc + 0.365, yc + 0.365)
     via2(canvas, pitch_x / 2, tab_y)
     via1(canvas, pitch_x / 2, tab_y)
     canvas.box("met2", pitch_x / 2 - 0.185, tab_y - 0.14, pitch_x / 2 + 0.185, tab_y + 0.14)
