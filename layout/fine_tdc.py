@@ -20,7 +20,7 @@ LAYERS = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20), "rpm": (86, 20),
-    "polyres": (66, 13), "urpm": (79, 20),
+    "polyres": (66, 13),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
@@ -58,8 +58,8 @@ class Canvas:
         index = self.layout.layer(*LABELS[layer])
         self.cell.shapes(index).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
 
-    def place(self, child, x=0.0, y=0.0, mirror=False):
-        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(snap(x), snap(y)))
+    def place(self, child, x=0.0, y=0.0):
+        trans = db.DTrans(db.DVector(snap(x), snap(y)))
         self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
 
 
@@ -126,11 +126,14 @@ class Mos:
         return (self.nf + 1) * SD + self.nf * self.l
 
 
-def draw_mos(layout, device, cache={}):
+DEVICE_CELLS = {}
+
+
+def draw_mos(layout, device):
     """One transistor cell, gates up from a poly bar below the diffusion, contact at the left."""
-    key = (device.kind, device.lvt, device.finger, device.l, device.nf)
-    if key in cache:
-        return cache[key]
+    key = (id(layout), device.kind, device.lvt, device.finger, device.l, device.nf)
+    if key in DEVICE_CELLS:
+        return DEVICE_CELLS[key]
     canvas = Canvas(layout, "%s%s_w%g_l%g_nf%d" % (
         device.kind, "lvt" if device.lvt else "", device.finger, device.l, device.nf))
     wf, length = device.finger, device.l
@@ -166,8 +169,8 @@ def draw_mos(layout, device, cache={}):
         m0, m1 = contact_column(canvas, "mcon", 0.17, 0.19, sx, c0, c1, 0.0)
         canvas.box("met1", sx - 0.115, m0 - 0.06, sx + 0.115, m1 + 0.06)
         strips.append((sx, m0 - 0.06, m1 + 0.06))
-    cache[key] = (canvas, strips, (pad_x, gate_y))
-    return cache[key]
+    DEVICE_CELLS[key] = (canvas, strips, (pad_x, gate_y))
+    return DEVICE_CELLS[key]
 
 
 # Rows of devices with a rail above and a routing channel below
