@@ -10,7 +10,7 @@ import klayout.db as db
 UNIT = 3.0
 FIXED_UNITS = 12
 TRIM_UNITS = 31
-ARRAY_COLUMNS = 6
+ARRAY_COLUMNS = 4
 
 GRID = 0.005
 
