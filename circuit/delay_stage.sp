@@ -6,16 +6,18 @@
 + TUNE22 TUNE23 TUNE24 TUNE25 TUNE26 TUNE27 TUNE28 TUNE29 TUNE30
 + VBP VBN VDD VSS
 
-* First inverter, its starved PMOS sets the trimmed rising edge of OUTB
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ current source
-XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ unstarved clear
+* Ramp source
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=100 ad=21.75 as=22.18 pd=179 ps=182.6 $ 100 fingers of the bias diode, about 2.3 mA at tt
+XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copied by the replica switch in the bias, so its drop is part of the mirror
 
-* Second inverter, plain
+* The pull-down only clears the line, so it is small and not starved
+XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Detector, a plain inverter so the ramp ends near half supply at every corner
 XMP2 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* Fixed load, twelve of the trim unit
+* Fixed load, 9 trim units
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -25,9 +27,6 @@ XCF5 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF6 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF7 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF8 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF9 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF10 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF11 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Trim load, one unit and its own bottom-plate switch per code
 XCU0 OUTB b0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

@@ -8,9 +8,12 @@ import klayout.db as db
 
 # MIM unit side (um) and the number of fixed units in each stage
 UNIT = 3.0
-FIXED_UNITS = 12
+FIXED_UNITS = 9
 TRIM_UNITS = 31
-ARRAY_COLUMNS = 4
+ARRAY_COLUMNS = 5
+
+# Fingers of the ramp source drawn in each of its rows
+SOURCE_FINGERS = 25
 
 GRID = 0.005
 
@@ -272,15 +275,18 @@ def draw_tracks(canvas, unit, y0, width, points, buses, edges):
 
 def stage_devices():
     p_row = [
-        Mos("MP1S", "p", 100, 0.15, 10, "p1s", "VBP", "VDD"),
         Mos("MP1", "p", 24, 0.15, 4, "OUTB", "IN", "p1s"),
         Mos("MP2", "p", 24, 0.15, 4, "OUT", "OUTB", "VDD"),
     ]
     n_row = [
-        Mos("MN1", "n", 6, 0.15, 2, "OUTB", "IN", "VSS"),
-        Mos("MN2", "n", 8, 0.15, 2, "OUT", "OUTB", "VSS"),
+        Mos("MN1", "n", 2, 0.15, 1, "OUTB", "IN", "VSS"),
+        Mos("MN2", "n", 12, 0.15, 2, "OUT", "OUTB", "VSS"),
     ]
-    return p_row, n_row
+
+    # Split the ramp source into rows of parallel fingers, which LVS merges back into one device
+    source_rows = [[Mos("MP1S", "p", 1.5 * SOURCE_FINGERS, 0.35, SOURCE_FINGERS, "p1s", "VBP", "VDD", lvt=True)]
+                   for i in range(100 // SOURCE_FINGERS)]
+    return p_row, n_row, source_rows
 
 
 def sampler_devices():
@@ -437,9 +443,9 @@ def draw_units(layout, canvas, units, y, width, slots, buses=(), edges=None, x_s
     for unit, base in zip(units, bases):
         for names in unit.tracks:
             for net in names.split("|"):
-                if net in slots and (unit.rail, base, net) in points:
+                if net in slots and ((unit.rail, base, net) in points or net in buses):
                     ty = track_y(unit, base, net)
-                    points[(unit.rail, base, net)].append(slots[net])
+                    points.setdefault((unit.rail, base, net), []).append(slots[net])
                     via2(canvas, slots[net], ty)
                     ends.setdefault(net, []).append(ty)
     for unit, rail in zip(units, rails):
@@ -460,15 +466,16 @@ def draw_columns(canvas, slots, ends):
 # Slice
 
 # Met3 columns that join the channels, placed over the terminals they serve
-SLOTS = {"VSS": 0.9, "x1": 2.5, "p1": 3.3, "IN": 5.2, "Q": 5.9, "OUTB": 6.6, "QB": 7.4,
-         "x2": 8.9, "p2": 9.7, "tail": 10.5, "OUT": 11.5, "CLK": 13.9, "VDD": 15.0}
+SLOTS = {"VSS": 0.9, "x1": 1.6, "IN": 2.3, "p1s": 3.0, "p1": 3.2, "OUTB": 3.8, "p2": 4.1,
+         "Q": 5.0, "OUT": 6.0, "QB": 6.4, "x2": 7.6, "tail": 8.4, "CLK": 13.9, "VBP": 19.5,
+         "VDD": 21.2}
 
 # Columns of the sampler clock buffer, clear of the slice's columns over the sampler
 CLOCK_SLOTS = {"VSS": 11.5, "VDD": 15.0}
 
 
 def slice_units():
-    stage_p, stage_n = stage_devices()
+    stage_p, stage_n, source_rows = stage_devices()
     input_a, input_b, sampler_p, sampler_n = sampler_devices()
 
     # Keep the sampler's input pair in the stage's NMOS row, so OUTB and OUT stay in two channels,
@@ -477,6 +484,9 @@ def slice_units():
     return [
         Unit("n", "VSS", line_row, ["OUTB", "VBN", "IN|OUT", "tail", "x1", "x2"]),
         Unit("p", "VDD", stage_p, ["OUTB", "VBP", "IN", "OUT", "p1s"]),
+    ] + [
+        Unit("p", "VDD", row, ["p1s", "VBP"]) for row in source_rows
+    ] + [
         Unit("n", "VSS", sampler_n, ["tail", "CLK", "p1", "p2", "x1", "x2", "Q", "QB", "qa", "qb"]),
         Unit("p", "VDD", sampler_p, ["p1", "p2", "x1", "x2", "CLK", "Q", "QB"]),
     ]
@@ -522,7 +532,7 @@ def draw_slice(layout):
         "IN": ("met2", 0.1, track_y(units[0], bases[0], "IN")),
         "OUT": ("met2", width - 0.1, track_y(units[0], bases[0], "OUT")),
         "CLK": ("met3", SLOTS["CLK"], spine_y),
-        "Q": ("met3", SLOTS["Q"], track_y(units[2], bases[2], "Q")),
+        "Q": ("met3", SLOTS["Q"], track_y(units[-2], bases[-2], "Q")),
         "VBP": ("met2", 0.1, track_y(units[1], bases[1], "VBP")),
         "VBN": ("met2", 0.1, track_y(units[0], bases[0], "VBN")),
         "VDD": ("met1", 0.2, rails[1]),
@@ -591,10 +601,10 @@ def draw_clock_buffer(layout, slice_geometry, feed_x):
                        {id(units[0]): {"SCLK": "left"}}, x_start=0.2)
     ends = built["ends"]
     ends["spine"].append(spine_y)
-    ends["VSS"].append(rails[2])
-    ends["VDD"].append(rails[3])
-    stack(canvas, slots["VSS"], rails[2], 1, 3)
-    stack(canvas, slots["VDD"], rails[3], 1, 3)
+    ends["VSS"].append(rails[-2])
+    ends["VDD"].append(rails[-1])
+    stack(canvas, slots["VSS"], rails[-2], 1, 3)
+    stack(canvas, slots["VDD"], rails[-1], 1, 3)
     draw_columns(canvas, slots, ends)
     via3(canvas, feed_x, spine_y)
     return canvas, {"SCLK": ("met2", 0.1, track_y(units[0], built["bases"][0], "SCLK"))}
@@ -630,7 +640,8 @@ def draw_mim_plate(canvas, x0, y0, side):
 
 BIAS_RESISTOR = 40.0
 BIAS_CAP = 20.0
-BIAS_SLOTS = {"VDD": 1.5, "VBN": 2.6, "VBP": 5.5}
+BIAS_SLOTS = {"VDD": 1.5, "VBN": 2.6, "VBP": 5.5, "VSS": 6.5}
+BIAS_RESISTORS = 8
 
 
 def draw_bias(layout, slice_geometry):
@@ -640,17 +651,18 @@ def draw_bias(layout, slice_geometry):
     x0 = 1.3
     width = x0 + 4.2 + BIAS_RESISTOR + 1.0
 
-    # Draw the four resistors in series from VDD to VBN, folded at alternate ends
+    # Draw the resistors in series from VDD to VBN, folded at alternate ends
     heads = []
     pitch = 1.2
-    for i in range(4):
+    for i in range(BIAS_RESISTORS):
         heads.append(draw_resistor(canvas, x0, 1.2 + i * pitch, BIAS_RESISTOR))
-    top = 1.2 + 3 * pitch
+    top = 1.2 + (BIAS_RESISTORS - 1) * pitch
     x1 = x0 + 4.2 + BIAS_RESISTOR
     canvas.box("rpm", x0 - 0.3, 1.2 - 0.5, x1 + 0.3, top + 0.5)
     canvas.box("psdm", x0 - 0.11, 1.2 - 0.285, x1 + 0.11, top + 0.285)
     canvas.box("npc", x0 - 0.095, 1.2 - 0.27, x1 + 0.095, top + 0.27)
-    for first, side in ((0, 1), (1, 0), (2, 1)):
+    for first in range(BIAS_RESISTORS - 1):
+        side = 1 - first % 2
         hx = heads[first][side][0]
         canvas.box("met1", hx - 0.3, heads[first][side][1], hx + 0.3, heads[first + 1][side][1])
 
@@ -664,22 +676,23 @@ def draw_bias(layout, slice_geometry):
 
     # Draw the mirror devices in the stage rows
     n_row = [
-        Mos("MND", "n", 0.42, 1, 1, "VBN", "VBN", "VSS"),
-        Mos("MNM", "n", 1.68, 1, 4, "VBP", "VBN", "VSS"),
+        Mos("MND", "n", 4, 2, 1, "VBN", "VBN", "VSS", lvt=True),
+        Mos("MNM", "n", 24, 2, 6, "VBP", "VBN", "VSS", lvt=True),
     ]
     p_row = [
-        Mos("MPD", "p", 0.42, 0.15, 1, "VBP", "VBP", "VDD"),
+        Mos("MPD", "p", 1.5, 0.35, 1, "pd", "VBP", "VDD", lvt=True),
+        Mos("MPR", "p", 0.42, 0.26, 1, "VBP", "VSS", "pd"),
     ]
     bias_units = [
         Unit("n", "VSS", n_row, ["", "VBN", "", "VBP"], like=units[0]),
-        Unit("p", "VDD", p_row, ["", "VBP"], like=units[1]),
+        Unit("p", "VDD", p_row, ["", "VBP", "pd", "VSS"], like=units[1]),
     ]
     built = draw_units(layout, canvas, bias_units, slice_geometry["bases"][0], width, BIAS_SLOTS,
                        ("VBN", "VBP"), x_start=7.0)
     ends, rails = built["ends"], built["rails"]
 
     # Join the resistor chain ends, the capacitor plates and the VSS line to the columns
-    vdd_head, vbn_head = heads[0][0], heads[3][0]
+    vdd_head, vbn_head = heads[0][0], heads[-1][1 - side]
     stack(canvas, BIAS_SLOTS["VDD"], vdd_head[1], 1, 3)
     ends["VDD"].append(vdd_head[1])
     stack(canvas, BIAS_SLOTS["VBN"], vbn_head[1], 1, 3)
@@ -741,7 +754,7 @@ def draw_fine_tdc(layout):
 
     # Tie the dummy samplers' clocks to VSS
     for k in (0, 11):
-        stack(top, clk_x[k], geometry["rails"][2], 1, 3)
+        stack(top, clk_x[k], geometry["rails"][-2], 1, 3)
 
     # Label the ports
     for name, (layer, x, y) in ports.items():
