@@ -7,7 +7,7 @@
 + VBP VBN VDD VSS
 
 * Ramp source
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=0.35 nf=100 ad=21.75 as=22.18 pd=179 ps=182.6 $ 100 fingers of the bias diode, about 2.3 mA at tt
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=0.35 nf=132 ad=28.71 as=29.14 pd=236.3 ps=239.9 $ fingers of the bias diode, about 2.5 mA at tt
 XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copied by the replica switch in the bias, so its drop is part of the mirror
 
 * The pull-down only clears the line, so it is small and not starved
@@ -17,7 +17,7 @@ XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 XMP2 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* Fixed load, 9 trim units
+* Fixed load, 8 trim units
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -26,7 +26,6 @@ XCF4 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF5 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF6 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF7 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF8 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * Trim load, one unit and its own bottom-plate switch per code
 XCU0 OUTB b0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3

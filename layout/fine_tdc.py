@@ -8,12 +8,13 @@ import klayout.db as db
 
 # MIM unit side (um) and the number of fixed units in each stage
 UNIT = 3.0
-FIXED_UNITS = 9
+FIXED_UNITS = 8
 TRIM_UNITS = 31
 ARRAY_COLUMNS = 5
 
-# Fingers of the ramp source drawn in each of its rows
-SOURCE_FINGERS = 25
+# Ramp source fingers in all and in each drawn row
+SOURCE_FINGERS = 132
+SOURCE_ROW_FINGERS = 22
 
 GRID = 0.005
 
@@ -284,8 +285,8 @@ def stage_devices():
     ]
 
     # Split the ramp source into rows of parallel fingers, which LVS merges back into one device
-    source_rows = [[Mos("MP1S", "p", 1.5 * SOURCE_FINGERS, 0.35, SOURCE_FINGERS, "p1s", "VBP", "VDD", lvt=True)]
-                   for i in range(100 // SOURCE_FINGERS)]
+    source_rows = [[Mos("MP1S", "p", 1.5 * SOURCE_ROW_FINGERS, 0.35, SOURCE_ROW_FINGERS, "p1s", "VBP", "VDD", lvt=True)]
+                   for i in range(SOURCE_FINGERS // SOURCE_ROW_FINGERS)]
     return p_row, n_row, source_rows
 
 
@@ -677,11 +678,11 @@ def draw_bias(layout, slice_geometry):
     # Draw the mirror devices in the stage rows
     n_row = [
         Mos("MND", "n", 4, 2, 1, "VBN", "VBN", "VSS", lvt=True),
-        Mos("MNM", "n", 24, 2, 6, "VBP", "VBN", "VSS", lvt=True),
+        Mos("MNM", "n", 20, 2, 5, "VBP", "VBN", "VSS", lvt=True),
     ]
     p_row = [
         Mos("MPD", "p", 1.5, 0.35, 1, "pd", "VBP", "VDD", lvt=True),
-        Mos("MPR", "p", 0.42, 0.26, 1, "VBP", "VSS", "pd"),
+        Mos("MPR", "p", 0.42, 0.35, 1, "VBP", "VSS", "pd"),
     ]
     bias_units = [
         Unit("n", "VSS", n_row, ["", "VBN", "", "VBP"], like=units[0]),
