@@ -182,9 +182,8 @@ def draw_mos(layout, device):
 class Unit:
     """A rail, a row of one device type and the channel of tracks below it."""
 
-    def __init__(self, kind, rail, devices, tracks, gaps=None, like=None):
+    def __init__(self, kind, rail, devices, tracks, like=None):
         self.kind, self.rail, self.devices, self.tracks = kind, rail, devices, tracks
-        self.gaps = gaps or {}
         self.like = like
         if like is not None:
             self.tracks = tracks + [""] * (len(like.tracks) - len(tracks))
@@ -216,7 +215,6 @@ def draw_unit(layout, canvas, unit, y0, width, points, x_start=STRAP_COLUMN):
     for device in unit.devices:
         if previous_lvt is not None and previous_lvt != device.lvt:
             x += LVT_GAP
-        x += unit.gaps.get(device.name, 0.0)
         cell, strips, gate = draw_mos(layout, device)
         canvas.place(cell, x, row_y)
 
@@ -285,8 +283,9 @@ def stage_devices():
     ]
 
     # Split the ramp source into rows of parallel fingers, which LVS merges back into one device
-    source_rows = [[Mos("MP1S", "p", 1.5 * SOURCE_ROW_FINGERS, 0.35, SOURCE_ROW_FINGERS, "p1s", "VBP", "VDD", lvt=True)]
-                   for i in range(SOURCE_FINGERS // SOURCE_ROW_FINGERS)]
+    source = Mos("MP1S", "p", 1.5 * SOURCE_ROW_FINGERS, 0.35, SOURCE_ROW_FINGERS, "p1s", "VBP", "VDD",
+                 lvt=True)
+    source_rows = [[source] for i in range(SOURCE_FINGERS // SOURCE_ROW_FINGERS)]
     return p_row, n_row, source_rows
 
 
