@@ -460,7 +460,8 @@ def draw_units(layout, canvas, units, y, width, slots, buses=(), edges=None, x_s
 def draw_columns(canvas, slots, ends):
     for net, ys in ends.items():
         if len(ys) > 1:
-            canvas.box("met3", slots[net] - M3_WIDTH / 2, min(ys) - 0.17, slots[net] + M3_WIDTH / 2, max(ys) + 0.17)
+            x = slots[net]
+            canvas.box("met3", x - M3_WIDTH / 2, min(ys) - 0.17, x + M3_WIDTH / 2, max(ys) + 0.17)
 
 
 # Slice
@@ -525,7 +526,8 @@ def draw_slice(layout):
     xc = spine * pitch_x + x_first
     strap_y = capm_top + 0.5
     canvas.box("met4", xc - 0.2, cap_y + UNIT / 2, xc + 0.2, strap_y + 0.2)
-    canvas.box("met4", min(xc, SLOTS["OUTB"]) - 0.2, strap_y - 0.2, max(xc, SLOTS["OUTB"]) + 0.2, strap_y + 0.2)
+    x0, x1 = sorted((xc, SLOTS["OUTB"]))
+    canvas.box("met4", x0 - 0.2, strap_y - 0.2, x1 + 0.2, strap_y + 0.2)
     canvas.box("met4", SLOTS["OUTB"] - 0.2, strap_y - 0.2, SLOTS["OUTB"] + 0.2, outb_y + 0.17)
 
     ports = {
