@@ -322,7 +322,9 @@ def sampler_devices():
 
 # MIM array
 
-SWITCH_FINGER = 0.84
+# Bottom-plate switch width of each code (two fingers each)
+SWITCH_WIDTHS = [1.68] * TRIM_UNITS
+SWITCH_FINGER = max(SWITCH_WIDTHS) / 2
 TUNE_BASE = 0.8
 TUNE_PITCH = 0.34
 
@@ -365,10 +367,10 @@ def draw_mim(layout):
     return canvas
 
 
-def draw_array_cell(layout, mim, switch, column, fixed):
+def draw_array_cell(layout, mim, switch, column, fixed, name):
     """One array position: the VSS line with its taps, the MIM unit and its bottom-plate switch."""
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
-    canvas = Canvas(layout, "unit_fixed" if fixed else "unit_c%d" % column)
+    canvas = Canvas(layout, name)
     canvas.place(mim)
     middle = pitch_x / 2
 
@@ -405,15 +407,17 @@ def draw_array(layout, canvas):
     """The stage's MIM units in rows, fixed units first; returns the top of the array."""
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
     mim = draw_mim(layout)
-    switch = draw_mos(layout, Mos("MU", "n", 2 * SWITCH_FINGER, 0.15, 2, "b", "TUNE", "VSS"))
     cells = {}
     width = ARRAY_COLUMNS * pitch_x
     for index in range(FIXED_UNITS + TRIM_UNITS):
         row, column = divmod(index, ARRAY_COLUMNS)
         fixed = index < FIXED_UNITS
-        key = "fixed" if fixed else column
+        switch_width = None if fixed else SWITCH_WIDTHS[index - FIXED_UNITS]
+        key = "fixed" if fixed else (column, switch_width)
         if key not in cells:
-            cells[key] = draw_array_cell(layout, mim, switch, column, fixed)
+            switch = None if fixed else draw_mos(layout, Mos("MU", "n", switch_width, 0.15, 2, "b", "TUNE", "VSS"))
+            name = "unit_fixed" if fixed else "unit_c%d_w%g" % (column, switch_width)
+            cells[key] = draw_array_cell(layout, mim, switch, column, fixed, name)
         canvas.place(cells[key], column * pitch_x, row * pitch_y)
         if not fixed:
             ty = row * pitch_y + tune_y(column)
