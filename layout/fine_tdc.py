@@ -415,7 +415,9 @@ def draw_array(layout, canvas):
         switch_width = None if fixed else SWITCH_WIDTHS[index - FIXED_UNITS]
         key = "fixed" if fixed else (column, switch_width)
         if key not in cells:
-            switch = None if fixed else draw_mos(layout, Mos("MU", "n", switch_width, 0.15, 2, "b", "TUNE", "VSS"))
+            switch = None
+            if not fixed:
+                switch = draw_mos(layout, Mos("MU", "n", switch_width, 0.15, 2, "b", "TUNE", "VSS"))
             name = "unit_fixed" if fixed else "unit_c%d_w%g" % (column, switch_width)
             cells[key] = draw_array_cell(layout, mim, switch, column, fixed, name)
         canvas.place(cells[key], column * pitch_x, row * pitch_y)
