@@ -16,7 +16,7 @@ XMNM VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 p
 
 * PMOS diode through a replica of the stage switch
 XMPD pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPR VBP VSS pd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPR VBP VSS pd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.38 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Decoupling
 XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20

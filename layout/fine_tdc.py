@@ -8,13 +8,13 @@ import klayout.db as db
 
 # MIM unit side (um) and the number of fixed units in each stage
 UNIT = 3.0
-FIXED_UNITS = 8
+FIXED_UNITS = 5
 TRIM_UNITS = 31
-ARRAY_COLUMNS = 5
+ARRAY_COLUMNS = 6
 
 # Ramp source fingers in all and in each drawn row
-SOURCE_FINGERS = 132
-SOURCE_ROW_FINGERS = 22
+SOURCE_FINGERS = 145
+SOURCE_ROW_FINGERS = 29
 
 GRID = 0.005
 
@@ -278,7 +278,7 @@ def stage_devices():
         Mos("MP2", "p", 24, 0.15, 4, "OUT", "OUTB", "VDD"),
     ]
     n_row = [
-        Mos("MN1", "n", 2, 0.15, 1, "OUTB", "IN", "VSS"),
+        Mos("MN1", "n", 8, 0.15, 2, "OUTB", "IN", "VSS"),
         Mos("MN2", "n", 12, 0.15, 2, "OUT", "OUTB", "VSS"),
     ]
 
@@ -323,7 +323,7 @@ def sampler_devices():
 # MIM array
 
 # Bottom-plate switch width of each code (two fingers each)
-SWITCH_WIDTHS = [1.68] * TRIM_UNITS
+SWITCH_WIDTHS = [1.0] * TRIM_UNITS
 SWITCH_FINGER = max(SWITCH_WIDTHS) / 2
 TUNE_BASE = 0.8
 TUNE_PITCH = 0.34
@@ -689,7 +689,7 @@ def draw_bias(layout, slice_geometry):
     ]
     p_row = [
         Mos("MPD", "p", 1.5, 0.35, 1, "pd", "VBP", "VDD", lvt=True),
-        Mos("MPR", "p", 0.42, 0.35, 1, "VBP", "VSS", "pd"),
+        Mos("MPR", "p", 0.42, 0.38, 1, "VBP", "VSS", "pd"),
     ]
     bias_units = [
         Unit("n", "VSS", n_row, ["", "VBN", "", "VBP"], like=units[0]),
