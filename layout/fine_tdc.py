@@ -8,13 +8,13 @@ import klayout.db as db
 
 # MIM unit side (um) and the number of fixed units in each stage
 UNIT = 3.0
-FIXED_UNITS = 5
+FIXED_UNITS = 2
 TRIM_UNITS = 31
 ARRAY_COLUMNS = 6
 
-# Ramp source fingers in all and in each drawn row
-SOURCE_FINGERS = 145
-SOURCE_ROW_FINGERS = 29
+# Ramp source fingers in all and in each drawn row but the last
+SOURCE_FINGERS = 139
+SOURCE_ROW_FINGERS = 28
 
 GRID = 0.005
 
@@ -283,9 +283,10 @@ def stage_devices():
     ]
 
     # Split the ramp source into rows of parallel fingers, which LVS merges back into one device
-    source = Mos("MP1S", "p", 1.5 * SOURCE_ROW_FINGERS, 0.35, SOURCE_ROW_FINGERS, "p1s", "VBP", "VDD",
-                 lvt=True)
-    source_rows = [[source] for i in range(SOURCE_FINGERS // SOURCE_ROW_FINGERS)]
+    source_rows = []
+    for start in range(0, SOURCE_FINGERS, SOURCE_ROW_FINGERS):
+        fingers = min(SOURCE_ROW_FINGERS, SOURCE_FINGERS - start)
+        source_rows.append([Mos("MP1S", "p", 1.5 * fingers, 0.35, fingers, "p1s", "VBP", "VDD", lvt=True)])
     return p_row, n_row, source_rows
 
 
@@ -323,7 +324,8 @@ def sampler_devices():
 # MIM array
 
 # Bottom-plate switch width of each code (two fingers each)
-SWITCH_WIDTHS = [1.0] * TRIM_UNITS
+SWITCH_WIDTHS = [1.64, 1.5, 1.38, 1.3, 1.24, 1.18, 1.16, 1.12, 1.1, 1.08, 1.06, 1.06, 1.06, 1.04, 1.04, 1.04,
+                 1.04, 1.04, 1.02, 1.02, 1.04, 1.04, 1.04, 1.04, 1.04, 1.04, 1.06, 1.06, 1.08, 1.1, 1.08]
 SWITCH_FINGER = max(SWITCH_WIDTHS) / 2
 TUNE_BASE = 0.8
 TUNE_PITCH = 0.34
@@ -689,7 +691,7 @@ def draw_bias(layout, slice_geometry):
     ]
     p_row = [
         Mos("MPD", "p", 1.5, 0.35, 1, "pd", "VBP", "VDD", lvt=True),
-        Mos("MPR", "p", 0.42, 0.38, 1, "VBP", "VSS", "pd"),
+        Mos("MPR", "p", 0.42, 0.365, 1, "VBP", "VSS", "pd"),
     ]
     bias_units = [
         Unit("n", "VSS", n_row, ["", "VBN", "", "VBP"], like=units[0]),
