@@ -6,9 +6,10 @@ import os
 
 import klayout.db as db
 
-# MIM unit side (um) and the number of fixed units in each stage
+# MIM unit side (um), and the sides of the fixed units in each stage
 UNIT = 3.0
-FIXED_UNITS = 2
+FIXED_SIDES = [3.0, 3.0, 3.0, 2.06]
+FIXED_UNITS = len(FIXED_SIDES)
 TRIM_UNITS = 31
 ARRAY_COLUMNS = 6
 
@@ -348,17 +349,19 @@ def array_geometry():
     return pitch_x, pitch_y, tab_y, cap_y, rows
 
 
-def draw_mim(layout):
+def draw_mim(layout, side):
     """One MIM unit: capm with its via3 array, met4 top plate and a met3 bottom plate with a via2 tab."""
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
-    canvas = Canvas(layout, "mim_unit")
-    x0 = (pitch_x - UNIT) / 2
-    canvas.box("capm", x0, cap_y, x0 + UNIT, cap_y + UNIT)
-    canvas.box("met3", x0 - 0.14, tab_y - 0.17, x0 + UNIT + 0.14, cap_y + UNIT + 0.14)
+    canvas = Canvas(layout, "mim_%g" % side)
+
+    # Centre a smaller capm on the unit's place, so the top-plate wiring is the same
+    xc, yc = pitch_x / 2, cap_y + UNIT / 2
+    x0, y0 = xc - side / 2, yc - side / 2
+    canvas.box("capm", x0, y0, x0 + side, y0 + side)
+    canvas.box("met3", x0 - 0.14, tab_y - 0.17, x0 + side + 0.14, y0 + side + 0.14)
 
     # Contact the top plate through a small via3 cluster at its centre, so the met4 over it
     # stays well inside the capm and adds little fringe to the bottom plate and substrate
-    xc, yc = pitch_x / 2, cap_y + UNIT / 2
     for dx in (-0.2, 0.2):
         for dy in (-0.2, 0.2):
             canvas.square("via3", xc + dx, yc + dy, 0.2)
@@ -408,20 +411,22 @@ def draw_array_cell(layout, mim, switch, column, fixed, name):
 def draw_array(layout, canvas):
     """The stage's MIM units in rows, fixed units first; returns the top of the array."""
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
-    mim = draw_mim(layout)
     cells = {}
     width = ARRAY_COLUMNS * pitch_x
     for index in range(FIXED_UNITS + TRIM_UNITS):
         row, column = divmod(index, ARRAY_COLUMNS)
         fixed = index < FIXED_UNITS
         switch_width = None if fixed else SWITCH_WIDTHS[index - FIXED_UNITS]
-        key = "fixed" if fixed else (column, switch_width)
+        side = FIXED_SIDES[index] if fixed else UNIT
+        key = (side, None) if fixed else (column, switch_width)
         if key not in cells:
+            if side not in cells:
+                cells[side] = draw_mim(layout, side)
             switch = None
             if not fixed:
                 switch = draw_mos(layout, Mos("MU", "n", switch_width, 0.15, 2, "b", "TUNE", "VSS"))
-            name = "unit_fixed" if fixed else "unit_c%d_w%g" % (column, switch_width)
-            cells[key] = draw_array_cell(layout, mim, switch, column, fixed, name)
+            name = "unit_fixed_%g" % side if fixed else "unit_c%d_w%g" % (column, switch_width)
+            cells[key] = draw_array_cell(layout, cells[side], switch, column, fixed, name)
         canvas.place(cells[key], column * pitch_x, row * pitch_y)
         if not fixed:
             ty = row * pitch_y + tune_y(column)
