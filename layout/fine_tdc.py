@@ -642,7 +642,7 @@ def draw_resistor(canvas, x0, y, length):
 
 
 def draw_mim_plate(canvas, x0, y0, side):
-    """A large MIM capacitor; returns the met3 plate box."""
+    """A large MIM capacitor with its top plate contacted all over."""
     canvas.box("capm", x0, y0, x0 + side, y0 + side)
     canvas.box("met3", x0 - 0.14, y0 - 0.14, x0 + side + 0.14, y0 + side + 0.14)
     canvas.box("met4", x0 + 0.1, y0 + 0.1, x0 + side - 0.1, y0 + side - 0.1)
