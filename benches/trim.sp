@@ -16,8 +16,8 @@ RSCLK sclk_src sclk 500
 
 .csparam vdd_value = {vdd}
 
-* Tighten reltol, because at the default the code-to-code jitter (about 0.1 ps) reaches the step margin
-.options klu reltol=1e-4
+* Tighten reltol and trtol, because the crossings otherwise jitter by about 1% of a step from code to code
+.options klu reltol=1e-4 trtol=0.5
 
 * Trim code, thermometer through 1 kohm
 VT0 tsrc0 0 0

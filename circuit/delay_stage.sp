@@ -7,92 +7,156 @@
 + VBP VBN VDD VSS
 
 * Ramp source
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=198 l=0.35 nf=132 ad=28.71 as=29.14 pd=236.3 ps=239.9 $ fingers of the bias diode, about 2.5 mA at tt
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=208.5 l=0.35 nf=139 ad=30.45 as=30.45 pd=250.6 ps=250.6 $ one bias diode finger each, about 2.3 mA at tt
 XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copied by the replica switch in the bias, so its drop is part of the mirror
 
-* The pull-down only clears the line, so it is small and not starved
-XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Line clear, not starved because the falling edge of OUTB is never timed
+XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ empties the full trim load in about 0.2 ns at ss_cold
 
-* Detector, a plain inverter so the ramp ends near half supply at every corner
-XMP2 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* Detector, a plain inverter, so the ramp ends near half supply at every corner
+XMP2 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ also clears OUT, so no reset boost is needed
+XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ drives the next switch gate and the sampler
 
-* Wire load estimate
-CWB OUTB VSS 1f
-CWO OUT VSS 2f
+* Wiring of the extracted slice, with p1 scaled to the source finger count
+CWB OUTB VSS 20f
+CWBP OUTB p1 5f
+CWO OUT VSS 17.5f
+CWP p1 VDD 27f
+CWPB p1 VBP 21f
 
-* Fixed load, 8 trim units
+* Fixed load, three and a half trim units, the wiring and the transistors making up the rest
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF4 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF5 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF6 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF7 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ half a unit, centres the span at tt
 
 * Trim load, one unit and its own bottom-plate switch per code
+* The switches narrow from 1.64 um to about 1.04 um, because a unit switched in at a low code
+* lags the faster ramp through its switch, and a wide switch adds bottom-plate load to every step
+* Each bottom plate also carries its extracted wiring
 XCU0 OUTB b0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU0 b0 TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU0 OUTB b0 0.56f
+CBU0 b0 VSS 1.5f
+XMU0 b0 TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=2 ad=0.2378 as=0.4756 pd=2.22 ps=4.44
 XCU1 OUTB b1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU1 b1 TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU1 OUTB b1 0.56f
+CBU1 b1 VSS 1.5f
+XMU1 b1 TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
 XCU2 OUTB b2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU2 b2 TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU2 OUTB b2 0.56f
+CBU2 b2 VSS 1.5f
+XMU2 b2 TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 nf=2 ad=0.2001 as=0.4002 pd=1.96 ps=3.92
 XCU3 OUTB b3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU3 b3 TUNE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU3 OUTB b3 0.56f
+CBU3 b3 VSS 1.5f
+XMU3 b3 TUNE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
 XCU4 OUTB b4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU4 b4 TUNE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU4 OUTB b4 0.56f
+CBU4 b4 VSS 1.5f
+XMU4 b4 TUNE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=2 ad=0.1798 as=0.3596 pd=1.82 ps=3.64
 XCU5 OUTB b5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU5 b5 TUNE5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU5 OUTB b5 0.56f
+CBU5 b5 VSS 1.5f
+XMU5 b5 TUNE5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 nf=2 ad=0.1711 as=0.3422 pd=1.76 ps=3.52
 XCU6 OUTB b6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU6 b6 TUNE6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU6 OUTB b6 0.56f
+CBU6 b6 VSS 1.5f
+XMU6 b6 TUNE6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.16 l=0.15 nf=2 ad=0.1682 as=0.3364 pd=1.74 ps=3.48
 XCU7 OUTB b7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU7 b7 TUNE7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU7 OUTB b7 0.56f
+CBU7 b7 VSS 1.5f
+XMU7 b7 TUNE7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4
 XCU8 OUTB b8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU8 b8 TUNE8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU8 OUTB b8 0.56f
+CBU8 b8 VSS 1.5f
+XMU8 b8 TUNE8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
 XCU9 OUTB b9 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU9 b9 TUNE9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU9 OUTB b9 0.56f
+CBU9 b9 VSS 1.5f
+XMU9 b9 TUNE9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
 XCU10 OUTB b10 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU10 b10 TUNE10 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU10 OUTB b10 0.56f
+CBU10 b10 VSS 1.5f
+XMU10 b10 TUNE10 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
 XCU11 OUTB b11 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU11 b11 TUNE11 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU11 OUTB b11 0.56f
+CBU11 b11 VSS 1.5f
+XMU11 b11 TUNE11 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
 XCU12 OUTB b12 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU12 b12 TUNE12 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU12 OUTB b12 0.56f
+CBU12 b12 VSS 1.5f
+XMU12 b12 TUNE12 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
 XCU13 OUTB b13 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU13 b13 TUNE13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU13 OUTB b13 0.56f
+CBU13 b13 VSS 1.5f
+XMU13 b13 TUNE13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU14 OUTB b14 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU14 b14 TUNE14 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU14 OUTB b14 0.56f
+CBU14 b14 VSS 1.5f
+XMU14 b14 TUNE14 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU15 OUTB b15 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU15 b15 TUNE15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU15 OUTB b15 0.56f
+CBU15 b15 VSS 1.5f
+XMU15 b15 TUNE15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU16 OUTB b16 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU16 b16 TUNE16 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU16 OUTB b16 0.56f
+CBU16 b16 VSS 1.5f
+XMU16 b16 TUNE16 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU17 OUTB b17 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU17 b17 TUNE17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU17 OUTB b17 0.56f
+CBU17 b17 VSS 1.5f
+XMU17 b17 TUNE17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU18 OUTB b18 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU18 b18 TUNE18 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU18 OUTB b18 0.56f
+CBU18 b18 VSS 1.5f
+XMU18 b18 TUNE18 VSS VSS sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 nf=2 ad=0.1479 as=0.2958 pd=1.6 ps=3.2
 XCU19 OUTB b19 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU19 b19 TUNE19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU19 OUTB b19 0.56f
+CBU19 b19 VSS 1.5f
+XMU19 b19 TUNE19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 nf=2 ad=0.1479 as=0.2958 pd=1.6 ps=3.2
 XCU20 OUTB b20 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU20 b20 TUNE20 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU20 OUTB b20 0.56f
+CBU20 b20 VSS 1.5f
+XMU20 b20 TUNE20 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU21 OUTB b21 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU21 b21 TUNE21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU21 OUTB b21 0.56f
+CBU21 b21 VSS 1.5f
+XMU21 b21 TUNE21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU22 OUTB b22 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU22 b22 TUNE22 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU22 OUTB b22 0.56f
+CBU22 b22 VSS 1.5f
+XMU22 b22 TUNE22 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU23 OUTB b23 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU23 b23 TUNE23 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU23 OUTB b23 0.56f
+CBU23 b23 VSS 1.5f
+XMU23 b23 TUNE23 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU24 OUTB b24 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU24 b24 TUNE24 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU24 OUTB b24 0.56f
+CBU24 b24 VSS 1.5f
+XMU24 b24 TUNE24 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU25 OUTB b25 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU25 b25 TUNE25 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU25 OUTB b25 0.56f
+CBU25 b25 VSS 1.5f
+XMU25 b25 TUNE25 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
 XCU26 OUTB b26 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU26 b26 TUNE26 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU26 OUTB b26 0.56f
+CBU26 b26 VSS 1.5f
+XMU26 b26 TUNE26 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
 XCU27 OUTB b27 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU27 b27 TUNE27 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU27 OUTB b27 0.56f
+CBU27 b27 VSS 1.5f
+XMU27 b27 TUNE27 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
 XCU28 OUTB b28 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU28 b28 TUNE28 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU28 OUTB b28 0.56f
+CBU28 b28 VSS 1.5f
+XMU28 b28 TUNE28 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
 XCU29 OUTB b29 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU29 b29 TUNE29 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU29 OUTB b29 0.56f
+CBU29 b29 VSS 1.5f
+XMU29 b29 TUNE29 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
 XCU30 OUTB b30 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XMU30 b30 TUNE30 VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.2436 as=0.4872 pd=2.26 ps=4.52
+CWU30 OUTB b30 0.56f
+CBU30 b30 VSS 1.5f
+XMU30 b30 TUNE30 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
 
 .ends delay_stage

@@ -18,7 +18,7 @@ XSTAGE IN OUT OUTB
 * Sample the tap differentially, Q goes high once the edge has passed
 XSAMPLE OUTB OUT CLK Q QB VDD VSS saff
 
-* Wire load estimate
-CQB QB VSS 1f
+* Wiring of QB from the extracted slice (06:03)
+CQB QB VSS 7.5f
 
 .ends tdc_slice
