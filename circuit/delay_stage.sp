@@ -7,7 +7,7 @@
 + VBP VBN VDD VSS
 
 * Ramp source
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=208.5 l=0.35 nf=139 ad=30.45 as=30.45 pd=250.6 ps=250.6 $ one bias diode finger each, about 2.3 mA at tt
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=208.5 l=0.35 nf=139 ad=30.45 as=30.45 pd=250.6 ps=250.6 $ one bias diode finger each, about 2.6 mA at tt
 XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copied by the replica switch in the bias, so its drop is part of the mirror
 
 * Line clear, not starved because the falling edge of OUTB is never timed
