@@ -1,5 +1,8 @@
 * Fine TDC
 
+.include tdc_slice.sp
+.include delay_bias.sp
+
 .subckt fine_tdc STOP SCLK
 + TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 TUNE5 TUNE6 TUNE7 TUNE8 TUNE9 TUNE10
 + TUNE11 TUNE12 TUNE13 TUNE14 TUNE15 TUNE16 TUNE17 TUNE18 TUNE19 TUNE20 TUNE21
