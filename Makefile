@@ -1,9 +1,10 @@
 # suwtof build and test
 
 PYTHON ?= python3
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist test pixel signoff crossings clkc-skew clean
+.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew clean
 
 all: netlist
 
@@ -13,12 +14,32 @@ netlist: build/logic/pixel_logic.sp
 build/logic/pixel_logic.sp: rtl/pixel_logic.sv $(wildcard synth/*)
 	bash synth/netlist.sh
 
+# Draw the fine TDC
+layout: build/layout/fine_tdc.gds
+
+build/layout/fine_tdc.gds: layout/fine_tdc.py
+	$(LAYOUT_PYTHON) layout/fine_tdc.py --output $@
+
+# Extract the drawn fine TDC with signoff (Magic, capacitance only), then write each group of
+# identical transistor fingers as one instance, which the benches simulate
+extracted: build/merged/fine_tdc.spice
+
+build/extracted/fine_tdc.spice: build/layout/fine_tdc.gds $(wildcard circuit/*.sp) signoff/fine_tdc.toml
+	signoff extract -D merged= signoff/fine_tdc.toml fine_tdc
+
+build/merged/fine_tdc.spice: build/extracted/fine_tdc.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# Picture of the fine TDC layout, committed with its generator
+layout-png: build/layout/fine_tdc.gds
+	$(LAYOUT_PYTHON) layout/render_png.py build/layout/fine_tdc.gds doc/fine_tdc_layout.png
+
 # Run the unit tests of the measurement code and the RTL
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
 # Simulate the whole pixel at the typical corner
-pixel: netlist
+pixel: netlist extracted
 	signoff sim signoff/suwtof.toml pixel --corner tt
 
 # Record the shortest block benches at the crossing corners, outside the sign-off
@@ -30,7 +51,7 @@ clkc-skew: netlist
 	$(PYTHON) benches/clkc_skew.py
 
 # Run the whole sign-off
-signoff: netlist
+signoff: netlist extracted
 	signoff run signoff/suwtof.toml
 
 clean:

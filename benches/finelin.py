@@ -12,13 +12,19 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import linearity, ngspice, trim  # noqa: E402
 
 PERIOD = 2e-9
-FRAME = 12e-9
+FRAME = 10e-9
 ORIGIN = 4e-9
 STOPS = 121
 STOP_STEP = 20e-12
-STOP_WIDTH = 2.3e-9
 EDGES = 4
-READ_DELAY = 1.5e-9
+# A STOP that reaches tap 1 less than this before a clock edge may be caught only by the next edge
+CAPTURE_GUARD = 0.3e-9
+# The STOP falls this long after the last clock edge that can catch it; the samplers decide
+# about 0.2 ns after the clock source edge, and the fall takes the input latency to reach tap 1
+FALL_AFTER_EDGE = 0.3e-9
+# Read each sampler 0.1 ns before the next clock edge, where the pixel's capture register takes it.
+# The extracted samplers settle up to about 1.5 ns after the clock edge at ss_cold.
+READ_DELAY = 1.9e-9
 EDGE_TIME = 50e-12
 # Cap the step at the output grid. About two thirds of the points sit at this cap, and
 # a 100 ps cap moved a coarse-boundary stop to the next code.
@@ -46,13 +52,28 @@ def stop_times(latency):
     return offset, np.array([ORIGIN + frame * FRAME + offset + frame * STOP_STEP for frame in range(STOPS)])
 
 
+def capture_edges(stops, latency):
+    """Index in its frame of the last clock edge that can catch each STOP.
+
+    It is the first edge at least CAPTURE_GUARD after the STOP reaches tap 1, so the edge
+    before it is kept too for a STOP that arrives just before an edge.
+    """
+    starts = ORIGIN + FRAME * np.arange(len(stops))
+    arrivals = np.asarray(stops) + latency - starts
+    edges = np.ceil((arrivals + CAPTURE_GUARD) / PERIOD - 1e-9).astype(int)
+    if np.any(edges < 1) or np.any(edges > EDGES - 1):
+        raise ValueError("a STOP reaches tap 1 outside the read edges of its frame")
+    return edges
+
+
 def stop_falls(stops, latency):
-    """Time at which each frame's STOP starts to fall, once its first capture edge has passed."""
-    return np.asarray(stops) + latency + STOP_WIDTH
+    """Time at which each frame's STOP starts to fall, once the last edge that can catch it has passed."""
+    starts = ORIGIN + FRAME * np.arange(len(stops))
+    return starts + capture_edges(stops, latency) * PERIOD + FALL_AFTER_EDGE
 
 
 def stop_source(stops, latency):
-    """PWL STOP: high at each frame's stop time, low again once its first capture edge has passed."""
+    """PWL STOP: high at each frame's stop time, low again once its capture edge has passed."""
     points = ["0 0"]
     for rise, fall in zip(stops, stop_falls(stops, latency)):
         points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}}")
@@ -60,20 +81,22 @@ def stop_source(stops, latency):
     return "VSTOP stop_src 0 PWL(" + " ".join(points) + ")"
 
 
-def clock_edges():
-    """Rising SCLK edges: the first EDGES clock edges of every frame."""
-    return [ORIGIN + frame * FRAME + edge * PERIOD for frame in range(STOPS) for edge in range(EDGES)]
+def clock_edges(stops, latency):
+    """Rising SCLK edges of every frame: the frame start, and each edge up to the last that can catch the STOP."""
+    last = capture_edges(stops, latency)
+    return [ORIGIN + frame * FRAME + edge * PERIOD for frame in range(len(stops)) for edge in range(last[frame] + 1)]
 
 
-def sclk_source():
-    """500 MHz SCLK, gated off after the last read edge of each frame as the pixel gates it after the capture.
+def sclk_source(stops, latency):
+    """500 MHz SCLK, gated off after the edge that catches the STOP, as the pixel gates it after the capture.
 
     Edge 0 of the next frame is the first after the line reset, so it still flushes the samplers.
+    The samplers hold their outputs while SCLK is low, so later read instants see the capture.
     """
     if FRAME % PERIOD > 1e-15 and PERIOD - FRAME % PERIOD > 1e-15:
         raise ValueError("the frame must be a whole number of clock periods")
     points = ["0 0"]
-    for rise in clock_edges():
+    for rise in clock_edges(stops, latency):
         fall = rise + PERIOD / 2
         points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
     return "VSCLK sclk_src 0 PWL(" + " ".join(points) + ")"
@@ -91,9 +114,9 @@ wrdata sweep.txt {outputs} v(xdut.tap0) v(xdut.tap11)
 
 def sweep(header, netlist, folder, code, stops, latency):
     length = ORIGIN + STOPS * FRAME
-    body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source())
+    body = trim.fine_tdc_body(code, stop_source(stops, latency), sclk_source(stops, latency))
     control = sweep_control(length)
-    text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist, trim.FINE_TDC], body + "\n\n.options klu", control)
+    text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist], body + "\n\n.options klu", control)
     ngspice.log(f"finelin: sweeping {STOPS} stops at code {code}")
     ngspice.run(text, folder, "sweep", minutes=40)
     return ngspice.read_table(Path(folder) / "sweep.txt", 12)
@@ -138,7 +161,7 @@ def decode_frames(time, values, vdd):
         if np.any(idle < 0.8 * vdd):
             raise linearity.DecodeError(f"frame {frame}: the line has not cleared at the frame start")
 
-        # Read each sampler output half way to the next edge
+        # Read each sampler output just before the next edge
         levels = np.array([sample(time, values[:, :10], start + edge * PERIOD + READ_DELAY) for edge in range(EDGES)])
         samples = linearity.bits(levels, vdd)
         if samples[0].any():

@@ -33,7 +33,7 @@ MAX_STEP = 50e-12
 SKEW_LIMIT = 500e-12
 POWER_WINDOW = (20e-9, 160e-9)
 READ_AFTER_FALL = 8e-9
-INCLUDES = [ROOT / "circuit/fine_tdc.sp", ROOT / "circuit/pixel.sp", ROOT / "build/logic/pixel_logic.sp", ROOT / "benches/apd.sp"]
+INCLUDES = [ROOT / "circuit/pixel.sp", ROOT / "build/logic/pixel_logic.sp", ROOT / "benches/apd.sp"]
 OUTPUTS = [f"A{i}" for i in range(14)] + [f"B{i}" for i in range(14)] + [f"QCAP{i}" for i in range(1, 11)] + ["PH", "HIT"]
 LEVEL = re.compile(r"^level (\d+) (\w+) (\S+)$")
 

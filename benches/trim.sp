@@ -1,6 +1,6 @@
 suwtof fine TDC trim range and step
 
-.include ../circuit/fine_tdc.sp
+* The fine TDC (fine_tdc) comes from signoff: the extracted layout, or the schematic with --schematic
 
 * Supply and the half-supply reference for the tap crossings
 VDD vdd 0 {vdd}
@@ -16,8 +16,8 @@ RSCLK sclk_src sclk 500
 
 .csparam vdd_value = {vdd}
 
-* Tighten reltol, because at the default the code-to-code jitter (about 0.1 ps) reaches the step margin
-.options klu reltol=1e-4
+* Tighten reltol and trtol, because the crossings otherwise jitter by about 1% of a step from code to code
+.options klu reltol=1e-4 trtol=0.5
 
 * Trim code, thermometer through 1 kohm
 VT0 tsrc0 0 0
@@ -154,18 +154,41 @@ end
 * Span, mid-span delay and steps
 let longest = vecmax(stage)
 let shortest = vecmin(stage)
+if shortest <= 0
+  echo "trim: a stage delay is not positive"
+  quit 1
+end
 let middle = (longest + shortest) / 2
 let step_worst = 0
+let step_sum = 0
 let c = 0
 while c < 31
   let step = abs(stage[c + 1] - stage[c])
+  let step_sum = step_sum + step
   if step > step_worst
     let step_worst = step
   end
   let c = c + 1
 end
+if step_sum <= 0
+  echo "trim: the stage delay does not change with the code"
+  quit 1
+end
+let step_mean = step_sum / 31
+
+* Code whose stage delay is nearest 200 ps, the lower code on a tie
+let nearest = 0
+let c = 1
+while c < 32
+  if abs(stage[c] - 200e-12) < abs(stage[nearest] - 200e-12)
+    let nearest = c
+  end
+  let c = c + 1
+end
+
 let range = 100 * (longest - shortest) / 2 / middle
 let step_pct = 100 * step_worst / middle
+let ratio = step_worst / step_mean
 let shortest_ps = 1e12 * shortest
 let longest_ps = 1e12 * longest
 let middle_ps = 1e12 * middle
@@ -174,6 +197,8 @@ echo "stage_max_ps = $&longest_ps"
 echo "stage_mid_ps = $&middle_ps"
 echo "range_pct = $&range"
 echo "step_max_pct = $&step_pct"
+echo "step_ratio = $&ratio"
+echo "code_200ps = $&nearest"
 .endc
 
 .end

@@ -2,21 +2,24 @@
 
 .subckt delay_bias VBP VBN VDD VSS
 
-* Reference resistor, about 210 kohm in four segments
-XR1 VDD r1 VSS sky130_fd_pr__res_high_po_0p35 l=40 $ about 4 uA at tt with VBN near 0.9 V, 21 uA in all with the 1:4 branch
+* Reference current, VDD less the diode VGS over the resistor string
+XR1 VDD r1 VSS sky130_fd_pr__res_high_po_0p35 l=40 $ about 330 kohm in all, 3.8 uA at tt
 XR2 r1 r2 VSS sky130_fd_pr__res_high_po_0p35 l=40
 XR3 r2 r3 VSS sky130_fd_pr__res_high_po_0p35 l=40
-XR4 r3 VBN VSS sky130_fd_pr__res_high_po_0p35 l=40
+XR4 r3 r4 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XR5 r4 r5 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XR6 r5 r6 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XR7 r6 r7 VSS sky130_fd_pr__res_high_po_0p35 l=40
+XR8 r7 VBN VSS sky130_fd_pr__res_high_po_0p35 l=40
+XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low VGS, so the current follows VDD more closely
+XMNM VBP VBN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=2 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74 $ five diode fingers, about 19 uA into the PMOS diode
 
-* NMOS diode and its 1:4 mirror
-XMND VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow for a high overdrive, so the starving devices stay small
-XMNM VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=1 nf=4 ad=0.2436 as=0.3654 pd=2.84 ps=4.26 $ four fingers of the diode
+* PMOS diode through a replica of the stage switch
+XMPD pd VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ one finger of the ramp source
+XMPR VBP VSS pd VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.365 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the stage switch scaled by the finger ratio, so its drop is inside the mirror
 
-* PMOS diode
-XMPD VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum size, a high overdrive for the starving PMOS
-
-* Bias decoupling, holds both rails against kickback from the starving devices
-XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
-XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ about 0.8 pF
+* Decoupling
+XCP VBP VDD sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCN VBN VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends delay_bias

@@ -6,97 +6,90 @@
 + TUNE22 TUNE23 TUNE24 TUNE25 TUNE26 TUNE27 TUNE28 TUNE29 TUNE30
 + VBP VBN VDD VSS
 
-* First inverter, its starved PMOS sets the trimmed rising edge of OUTB
-XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 0.9 mA from the VBP diode, sets the OUTB ramp
-XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ wide so MP1S stays in saturation through the ramp
-* The pull-down only clears the line after the frame, so it is not starved
-XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ empties OUTB below the MN2 threshold in about 0.1 ns at tt
+* Ramp source
+XMP1S p1 VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=208.5 l=0.35 nf=139 ad=30.45 as=30.45 pd=250.6 ps=250.6 $ one bias diode finger each, about 2.3 mA at tt
+XMP1 OUTB IN p1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ copied by the replica switch in the bias, so its drop is part of the mirror
 
-* Second inverter, a strong pull-down so OUT falls once OUTB passes its threshold
-XMP2S p2 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ reset current, weak against MN2 to keep the threshold low
-XMP2 OUT OUTB p2 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ reset switch
-XMN2 OUT OUTB n2 VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ low threshold, turns on early in the OUTB ramp
-XMN2S n2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ about 1 mA, a fast tap edge for the next stage
+* Line clear, not starved because the falling edge of OUTB is never timed
+XMN1 OUTB IN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ empties the full trim load in about 0.2 ns at ss_cold
 
-* Reset boost, on only while IN is high, so it is off before the timed OUTB ramp starts
-* MP2S alone clears the line at about 0.35 ns a stage, so this NMOS lifts OUT towards VDD - Vt at once
-XMR OUT IN VDD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ low threshold, so OUT passes half supply at ss_cold too
+* Detector, a plain inverter, so the ramp ends near half supply at every corner
+XMP2 OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ also clears OUT, so no reset boost is needed
+XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ drives the next switch gate and the sampler
 
-* Wire load estimate
-CWB OUTB VSS 1f
-CWO OUT VSS 2f
+* Wiring of the extracted slice, with p1 scaled to the source finger count
 
-* Fixed load, four of the trim unit so that unit and fixed load track over corners
-* Four units put the span near 45.2 % at tt once the inverter, junction and reset load is counted
-XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
-XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
-XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
-XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 2 um square MIM, about 9 fF
+* Fixed load, three and a half trim units, the wiring and the transistors making up the rest
+XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ half a unit, centres the span at tt
 
-* Trim load, one unit and its own switch per code
-* The switch sits on the bottom plate, so an open unit floats up with OUTB and never forward biases
-* The switch resistance is chosen to keep the code steps flat: a wider switch makes the low-code steps larger
-XCU0 OUTB b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU0 b0 TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU1 OUTB b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU1 b1 TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU2 OUTB b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU2 b2 TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU3 OUTB b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU3 b3 TUNE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU4 OUTB b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU4 b4 TUNE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU5 OUTB b5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU5 b5 TUNE5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU6 OUTB b6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU6 b6 TUNE6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU7 OUTB b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU7 b7 TUNE7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU8 OUTB b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU8 b8 TUNE8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU9 OUTB b9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU9 b9 TUNE9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU10 OUTB b10 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU10 b10 TUNE10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU11 OUTB b11 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU11 b11 TUNE11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU12 OUTB b12 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU12 b12 TUNE12 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU13 OUTB b13 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU13 b13 TUNE13 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU14 OUTB b14 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU14 b14 TUNE14 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU15 OUTB b15 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU15 b15 TUNE15 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU16 OUTB b16 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU16 b16 TUNE16 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU17 OUTB b17 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU17 b17 TUNE17 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU18 OUTB b18 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU18 b18 TUNE18 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU19 OUTB b19 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU19 b19 TUNE19 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU20 OUTB b20 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU20 b20 TUNE20 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU21 OUTB b21 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU21 b21 TUNE21 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU22 OUTB b22 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU22 b22 TUNE22 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU23 OUTB b23 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU23 b23 TUNE23 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU24 OUTB b24 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU24 b24 TUNE24 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU25 OUTB b25 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU25 b25 TUNE25 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU26 OUTB b26 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU26 b26 TUNE26 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU27 OUTB b27 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU27 b27 TUNE27 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU28 OUTB b28 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU28 b28 TUNE28 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU29 OUTB b29 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU29 b29 TUNE29 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
-XCU30 OUTB b30 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XMU30 b30 TUNE30 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+* Trim load, one unit and its own bottom-plate switch per code
+* The switches narrow from 1.64 um to about 1.04 um, because a unit switched in at a low code
+* lags the faster ramp through its switch, and a wide switch adds bottom-plate load to every step
+* Each bottom plate also carries its extracted wiring
+XCU0 OUTB b0 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU0 b0 TUNE0 VSS VSS sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 nf=2 ad=0.2378 as=0.4756 pd=2.22 ps=4.44
+XCU1 OUTB b1 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU1 b1 TUNE1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=2 ad=0.2175 as=0.435 pd=2.08 ps=4.16
+XCU2 OUTB b2 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU2 b2 TUNE2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.38 l=0.15 nf=2 ad=0.2001 as=0.4002 pd=1.96 ps=3.92
+XCU3 OUTB b3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU3 b3 TUNE3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 nf=2 ad=0.1885 as=0.377 pd=1.88 ps=3.76
+XCU4 OUTB b4 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU4 b4 TUNE4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.24 l=0.15 nf=2 ad=0.1798 as=0.3596 pd=1.82 ps=3.64
+XCU5 OUTB b5 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU5 b5 TUNE5 VSS VSS sky130_fd_pr__nfet_01v8 w=1.18 l=0.15 nf=2 ad=0.1711 as=0.3422 pd=1.76 ps=3.52
+XCU6 OUTB b6 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU6 b6 TUNE6 VSS VSS sky130_fd_pr__nfet_01v8 w=1.16 l=0.15 nf=2 ad=0.1682 as=0.3364 pd=1.74 ps=3.48
+XCU7 OUTB b7 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU7 b7 TUNE7 VSS VSS sky130_fd_pr__nfet_01v8 w=1.12 l=0.15 nf=2 ad=0.1624 as=0.3248 pd=1.7 ps=3.4
+XCU8 OUTB b8 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU8 b8 TUNE8 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
+XCU9 OUTB b9 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU9 b9 TUNE9 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
+XCU10 OUTB b10 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU10 b10 TUNE10 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
+XCU11 OUTB b11 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU11 b11 TUNE11 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
+XCU12 OUTB b12 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU12 b12 TUNE12 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
+XCU13 OUTB b13 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU13 b13 TUNE13 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU14 OUTB b14 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU14 b14 TUNE14 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU15 OUTB b15 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU15 b15 TUNE15 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU16 OUTB b16 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU16 b16 TUNE16 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU17 OUTB b17 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU17 b17 TUNE17 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU18 OUTB b18 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU18 b18 TUNE18 VSS VSS sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 nf=2 ad=0.1479 as=0.2958 pd=1.6 ps=3.2
+XCU19 OUTB b19 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU19 b19 TUNE19 VSS VSS sky130_fd_pr__nfet_01v8 w=1.02 l=0.15 nf=2 ad=0.1479 as=0.2958 pd=1.6 ps=3.2
+XCU20 OUTB b20 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU20 b20 TUNE20 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU21 OUTB b21 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU21 b21 TUNE21 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU22 OUTB b22 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU22 b22 TUNE22 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU23 OUTB b23 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU23 b23 TUNE23 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU24 OUTB b24 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU24 b24 TUNE24 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU25 OUTB b25 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU25 b25 TUNE25 VSS VSS sky130_fd_pr__nfet_01v8 w=1.04 l=0.15 nf=2 ad=0.1508 as=0.3016 pd=1.62 ps=3.24
+XCU26 OUTB b26 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU26 b26 TUNE26 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
+XCU27 OUTB b27 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU27 b27 TUNE27 VSS VSS sky130_fd_pr__nfet_01v8 w=1.06 l=0.15 nf=2 ad=0.1537 as=0.3074 pd=1.64 ps=3.28
+XCU28 OUTB b28 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU28 b28 TUNE28 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
+XCU29 OUTB b29 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU29 b29 TUNE29 VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=2 ad=0.1595 as=0.319 pd=1.68 ps=3.36
+XCU30 OUTB b30 sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMU30 b30 TUNE30 VSS VSS sky130_fd_pr__nfet_01v8 w=1.08 l=0.15 nf=2 ad=0.1566 as=0.3132 pd=1.66 ps=3.32
 
 .ends delay_stage

@@ -23,9 +23,6 @@ XKN1 sck1 SCLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 XKP2 spine sck1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ ten sampler clocks and the spine, edges near 50 ps
 XKN2 spine sck1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
 
-* Wire load estimate
-CSPINE spine VSS 20f
-
 * Bias
 XBIAS VBP VBN VDD VSS delay_bias
 

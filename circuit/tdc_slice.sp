@@ -18,7 +18,4 @@ XSTAGE IN OUT OUTB
 * Sample the tap differentially, Q goes high once the edge has passed
 XSAMPLE OUTB OUT CLK Q QB VDD VSS saff
 
-* Wire load estimate
-CQB QB VSS 1f
-
 .ends tdc_slice

@@ -1,13 +1,10 @@
 """Trim search: the code whose line delay is nearest a target."""
 
-from pathlib import Path
-
 from . import ngspice
 
 CODES = 32
 UNITS = 31
 STAGES = 10
-FINE_TDC = Path(__file__).resolve().parent.parent / "circuit" / "fine_tdc.sp"
 
 
 def tune_sources(code, vdd="{vdd}"):
@@ -126,7 +123,7 @@ def search(header, netlist, folder, target=2.0e-9, stop_length="9n"):
     )
     text = ngspice.deck(
         "suwtof fine TDC trim search",
-        [header, netlist, FINE_TDC],
+        [header, netlist],
         body + "\n\n.options klu",
         search_control(target, stop_length),
     )

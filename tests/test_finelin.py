@@ -26,12 +26,15 @@ def ideal_table(stage=200e-12, latency=0.5e-9, stale_frame=None, busy_frame=None
     time = np.arange(0, length + 1e-9, 50e-12)
     values = np.full((time.size, 12), VDD)
     values[:, :10] = 0
+    last = finelin.capture_edges(stops, latency)
     for frame, stop in enumerate(stops):
         start = finelin.ORIGIN + frame * finelin.FRAME
         crossings = stop + latency + stage * np.arange(10)
-        for edge in range(1, 6):
+        # SCLK stops after the last edge that can catch the STOP, and the samplers hold to the frame end
+        for edge in range(1, last[frame] + 1):
             instant = start + edge * finelin.PERIOD
-            held = (time >= instant) & (time < instant + finelin.PERIOD)
+            end = instant + finelin.PERIOD if edge < last[frame] else start + finelin.FRAME
+            held = (time >= instant) & (time < end)
             values[held, :10] = np.where(crossings < instant, VDD, 0)
         if frame == stale_frame:
             values[(time >= start) & (time < start + finelin.PERIOD), 0] = VDD
@@ -89,19 +92,41 @@ def pwl_rises(source, vdd=1.8):
     return [float(pairs[k][0]) for k in range(len(pairs) - 1) if pairs[k][1] == "0" and pairs[k + 1][1] == "{vdd}"]
 
 
-def test_sclk_runs_the_read_edges_of_every_frame():
-    print("sclk: four edges a frame, from the frame start")
-    rises = pwl_rises(finelin.sclk_source())
-    assert len(rises) == finelin.STOPS * finelin.EDGES
-    assert rises[0] == pytest.approx(finelin.ORIGIN)
-    assert rises[finelin.EDGES - 1] == pytest.approx(finelin.ORIGIN + 6e-9)
-    assert rises[finelin.EDGES] == pytest.approx(finelin.ORIGIN + finelin.FRAME)
-    assert np.allclose(np.diff(rises[:finelin.EDGES]), 2e-9)
+def test_sclk_runs_the_edges_up_to_the_capture_of_every_frame():
+    print("sclk: frame start, then each edge up to the one that catches the STOP")
+    latency = 0.5e-9
+    _, stops = finelin.stop_times(latency)
+    rises = np.array(pwl_rises(finelin.sclk_source(stops, latency)))
+    # Frame 0: the STOP reaches tap 1 at 1.9 ns, so edges 0, 2 and 4 ns
+    assert rises[:3] == pytest.approx(finelin.ORIGIN + np.array([0, 2e-9, 4e-9]))
+    assert rises[3] == pytest.approx(finelin.ORIGIN + finelin.FRAME)
+    # The last frame: tap 1 at 4.3 ns, so the edge at 6 ns is kept
+    last = finelin.ORIGIN + (finelin.STOPS - 1) * finelin.FRAME
+    assert rises[-4:] == pytest.approx(last + np.array([0, 2e-9, 4e-9, 6e-9]))
+    assert rises.size == sum(finelin.capture_edges(stops, latency) + 1)
+
+
+@pytest.mark.parametrize("frame, edge", [(0, 2), (89, 2), (91, 3), (120, 3)])
+def test_capture_edge_is_the_first_a_guard_after_the_arrival(frame, edge):
+    print("capture edge of frame", frame)
+    latency = 0.5e-9
+    _, stops = finelin.stop_times(latency)
+    # Tap 1 is reached at 1.9 ns + 20 ps a frame; 0.3 ns later than that, edge 2 ends at 4 ns
+    assert finelin.capture_edges(stops, latency)[frame] == edge
+
+
+def test_a_stop_beyond_the_read_edges_fails():
+    print("capture edge: latency too long for four edges")
+    latency = 4e-9
+    _, stops = finelin.stop_times(latency)
+    with pytest.raises(ValueError):
+        finelin.capture_edges(stops, latency)
 
 
 def test_sclk_edges_fall_on_the_clock_grid():
     print("sclk: every edge a whole number of periods from the origin")
-    periods = (np.array(finelin.clock_edges()) - finelin.ORIGIN) / finelin.PERIOD
+    _, stops = finelin.stop_times(0.6e-9)
+    periods = (np.array(finelin.clock_edges(stops, 0.6e-9)) - finelin.ORIGIN) / finelin.PERIOD
     assert np.allclose(periods, np.round(periods))
 
 
@@ -109,18 +134,23 @@ def test_sclk_edges_fall_on_the_clock_grid():
 def test_a_frame_off_the_clock_grid_fails(monkeypatch, frame):
     print("sclk: refuses a frame of", frame)
     monkeypatch.setattr(finelin, "FRAME", frame)
+    _, stops = finelin.stop_times(0.5e-9)
     with pytest.raises(ValueError):
-        finelin.sclk_source()
+        finelin.sclk_source(stops, 0.5e-9)
 
 
-def test_stop_falls_before_the_next_frame_leaves_time_to_clear():
-    print("stop: last fall against the next frame start")
-    latency = 0.5e-9
-    offset, stops = finelin.stop_times(latency)
-    falls = stops + latency + finelin.STOP_WIDTH
-    starts = finelin.ORIGIN + finelin.FRAME * np.arange(1, finelin.STOPS + 1)
-    # The line needs about 3.5 ns to clear at ss_cold
-    assert np.min(starts - falls) > 4e-9
+@pytest.mark.parametrize("latency", [0.3e-9, 0.6e-9, 0.9e-9])
+def test_stop_stays_high_past_its_capture_and_falls_in_time_to_clear(latency):
+    print("stop: fall after the capture edge and before the next frame, latency", latency)
+    _, stops = finelin.stop_times(latency)
+    falls = finelin.stop_falls(stops, latency)
+    starts = finelin.ORIGIN + finelin.FRAME * np.arange(finelin.STOPS)
+    capture = starts + finelin.capture_edges(stops, latency) * finelin.PERIOD
+    # The STOP is high when it reaches tap 1, and its fall leaves the line only after the capture edge
+    assert np.all(falls > stops + latency)
+    assert np.all(falls >= capture + 0.2e-9)
+    # At least 3.6 ns before the next frame: the line clears within 3.6 ns of the STOP fall at ss_cold
+    assert np.min(starts + finelin.FRAME - falls) >= 3.6e-9 - 1e-15
 
 
 def table_with_clears(clears, latency=0.5e-9):
@@ -128,8 +158,8 @@ def table_with_clears(clears, latency=0.5e-9):
     offset, time, values = ideal_table(latency=latency)
     _, stops = finelin.stop_times(latency)
     falls = finelin.stop_falls(stops, latency)
-    for frame, (stop, fall) in enumerate(zip(stops, falls)):
-        low = (time >= stop + latency + 2.2e-9) & (time < fall + finelin.EDGE_TIME / 2 + clears[frame])
+    for frame, fall in enumerate(falls):
+        low = (time >= fall - 0.5e-9) & (time < fall + finelin.EDGE_TIME / 2 + clears[frame])
         values[low, 11] = 0
     return time, values, falls
 

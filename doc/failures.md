@@ -74,17 +74,23 @@ The trim rows need 200 ps inside the span at every corner with the span between 
 2. Faster reset and four fixed units (the same bench): mid-span 201.8 / 356.7 / 130.6 ps, a spread of 2.73 times. range_pct 45.18 / 47.80 / 40.53% and step_max_pct 2.98 / 3.16 / 2.71%. finelin at ff_hot: code 31 gives a 1.84 ns line and dnl_max_lsb 0.60.
 
 The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt and ss (1.49 times, the capacitance corner and the width offset adding up), and the resistor adds about 1.18 times, so resistance times capacitance alone spreads 1.76 times. The swing over current of the transistors adds 1.5 to 1.6 times, because the reference current follows VDD less VGS and the detection threshold of the second inverter moves the same way. 31 steps inside the range and step window give at most 2.7 times. The span also drifts from 40.5 to 47.8%, because most of the fixed delay is not MIM. Trials on a six-stage deck outside the project: a falling ramp detected near VGS(VBN) brought the mid-code spread to 1.99 times, but a series switch and the second inverter added 160 ps that did not scale with the load and the span fell to about 20%. A third attempt should keep the starving device's source on the rail, detect at a threshold that tracks VDD less VGS(VBN), use larger MIM units (3 um units spread 1.41 times, 4 um 1.37 times) and keep the fixed load mostly MIM.
-3. Replica-biased ramp source and 3 um units (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`, schematic with the wiring of an extracted slice). An LVT NMOS reference on eight res_high_po segments feeds an LVT PMOS diode through a 1:139 copy of the stage switch, which biases a 139-finger LVT ramp source. A plain inverter detects the ramp, and the load is 3 um MIM units, three and a half fixed and 31 switched, with graded bottom-plate switches. Mid-span 202.9 / 337.2 / 144.4 ps at tt / ss_cold / ff_hot, a spread of 2.33 times (met), and 200 ps inside the span at every corner and at ff_hot with 1.62 V. range_pct 44.93 / 49.48 / 42.49%, step_max_pct 2.93 / 3.32 / 2.82%, largest over mean step 1.012 / 1.040 / 1.028. finelin without mismatch gave 0.10 LSB DNL at ff_hot and ss_cold. The span target (45.0 to 46.0%) and the step ratio target (1.01) are missed. The fixed load is still mostly not MIM: three and a half MIM units against about fifteen units of transistor, detector and wiring load, which follow the transistor and metal corners. The fixed load in units then moves by -3.2 and +2.0 units between the corners against a window of about ±0.4, and over half of that swing is wiring. The step tilt changes sign between corners, because the detector's lag depends on the input slope at ss and the switch RC dominates at ff. An ideal detector in a scratch deck held the fixed load within ±0.5 unit, so a fourth attempt needs a detector with little input capacitance and corner-independent sharpness, and less wiring on OUTB and under the bottom plates. This design is drawn (below) but not yet in the signed-off circuit, whose figures are still those of attempt 2.
+3. Replica-biased ramp source and 3 um units (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`, schematic with the wiring of an extracted slice). An LVT NMOS reference on eight res_high_po segments feeds an LVT PMOS diode through a 1:139 copy of the stage switch, which biases a 139-finger LVT ramp source. A plain inverter detects the ramp, and the load is 3 um MIM units, three and a half fixed and 31 switched, with graded bottom-plate switches. Mid-span 202.9 / 337.2 / 144.4 ps at tt / ss_cold / ff_hot, a spread of 2.33 times (met), and 200 ps inside the span at every corner and at ff_hot with 1.62 V. range_pct 44.93 / 49.48 / 42.49%, step_max_pct 2.93 / 3.32 / 2.82%, largest over mean step 1.012 / 1.040 / 1.028. finelin without mismatch gave 0.10 LSB DNL at ff_hot and ss_cold. The span target (45.0 to 46.0%) and the step ratio target (1.01) are missed. The fixed load is still mostly not MIM: three and a half MIM units against about fifteen units of transistor, detector and wiring load, which follow the transistor and metal corners. The fixed load in units then moves by -3.2 and +2.0 units between the corners against a window of about ±0.4, and over half of that swing is wiring. The step tilt changes sign between corners, because the detector's lag depends on the input slope at ss and the switch RC dominates at ff. An ideal detector in a scratch deck held the fixed load within ±0.5 unit, so a fourth attempt needs a detector with little input capacitance and corner-independent sharpness, and less wiring on OUTB and under the bottom plates. This design is drawn (below) and is the signed-off circuit.
+
+   On the extracted fine TDC (trim bench, `signoff sim signoff/fine_tdc.toml trim --corner C`, the merged netlist), the wiring estimates gone from the schematic: stage delay 107.3 to 295.3 ps at tt, 163.9 to 507.9 ps at ss_cold and 79.4 to 205.6 ps at ff_hot; mid-span 201.3 / 335.9 / 142.5 ps, a spread of 2.36 times (met); range_pct 46.71 / 51.20 / 44.29%; step_max_pct 3.07 / 3.44 / 2.99%; largest over mean step 1.017 / 1.043 / 1.045; 200 ps nearest at codes 15, 3 and 30. The span was not re-centred on the extracted block: it moves from 44.3 to 51.2% over the corners, and with the step ratios of 1.04 the step row allows at most about 44.7% at ss_cold, so no fixed load meets the range at ff_hot and the step at ss_cold together. Moving the span up by 0.8% to meet the range at ff_hot would raise the step at tt from 3.07 to about 3.12% and take the largest code at ff_hot from 205.6 to about 203 ps, nearer the 200 ps that the trim must reach with mismatch. The drawn span, centred at code 15 at tt, is kept, and trim_range at ff_hot and trim_step at tt and ss_cold stay in `signoff/pending` with these figures.
 
 ## Drawn fine TDC
 
-**Extracted netlist too slow to simulate.** The fine TDC of attempt 3 was drawn with klayout.db and passes DRC in KLayout and Magic and LVS, but one trim run on its extracted netlist took about 16 minutes against under 3 minutes on the schematic. Magic writes every finger as its own device (2,805 transistors, 1,669 of them ramp-source fingers), and ngspice spent 171 s expanding the kit's device subcircuits before the first time step. Identical fingers written as one instance with m and mult (mult keeps the kit's mismatch scaling) gave the same stage delay to the last digit (107.255 ps at code 0, tt) in 31 s instead of 229 s. Merging the fingers into one multi-finger device with the summed width instead moved the delay by 3%, because the kit's narrow-device threshold correction uses the instance width. With the finelin bench near 900 s a run on the attempt-3 schematic, the extracted sign-off is not yet inside the CPU budget.
+**Extracted netlist too slow to simulate.** The fine TDC of attempt 3 was drawn with klayout.db and passes DRC in KLayout and Magic and LVS, but one trim run on its extracted netlist took about 16 minutes against under 3 minutes on the schematic. Magic writes every finger as its own device (2,805 transistors, 1,669 of them ramp-source fingers), and ngspice spent 171 s expanding the kit's device subcircuits before the first time step. Identical fingers written as one instance with m and mult (mult keeps the kit's mismatch scaling) gave the same stage delay to the last digit (107.255 ps at code 0, tt) in 31 s instead of 229 s. Merging the fingers into one multi-finger device with the summed width instead moved the delay by 3%, because the kit's narrow-device threshold correction uses the instance width. Fix: `layout/merge_fingers.py` also puts drain and source in name order with their junctions before grouping, which takes the 2,805 fingers to 724 instances (1,196 without it). The signed-off netlist is that file (`extracted` in both configurations, checked by signoff's LVS against the schematic). The trim bench at tt on it took 197 s against 325 s on the 1,196-instance netlist, with range_pct 46.707 on both.
+
+**Device bypass.** `.options bypass=1` on the finelin sweep at tt took the same CPU time (417 s) and left a sampler output between the rails at a read instant, so it is not used.
+
+**Extracted samplers slow at ss_cold.** On the extracted fine TDC the sampler outputs settle 0.6 to 0.9 ns after the SCLK source edge at tt and up to about 1.5 ns at ss_cold, against 0.3 and 0.5 ns in the plan. The sampler's inner nodes carry 7 to 15 fF of wiring (p1 6.7 fF, p2 10.6 fF, x1 15.0 fF in slice 5) against the 1 um input pair and tail, and the SCLK spine 82 fF. finelin read the samplers 1.5 ns after each edge and stopped at ss_cold on a boundary sampler at 1.29 V (under 80% of 1.62 V). The bench now reads 0.1 ns before the next edge, where the pixel's capture register takes Q. The sampler's clock to Q stays open in `signoff/pending` (sampler_clock_to_q): a drawn sampler with shorter inner wiring and a faster spine is the fix.
 
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
 ## Benches
 
-**Finelin frames of 8 and 10 ns.** Neither keeps the codes. The STOP must stay high to 6.6 ns into the frame for the last codes, and the line needs 3.6 ns more to clear at ss_cold, so frames stay 12 ns. finelin now prints line_clear_ns.
+**Finelin frames of 8 and 10 ns.** Neither kept the codes while the STOP stayed high 2.3 ns past its arrival at tap 1: the STOP then fell up to 6.6 ns into the frame, and the line needs 3.6 ns more to clear at ss_cold. finelin prints line_clear_ns. The STOP now falls 0.3 ns after the last clock edge that can catch it (the first edge 0.3 ns or more after the arrival), at most 6.3 ns into the frame, and SCLK stops after that edge as the pixel gates it after the capture, so frames are 10 ns. On 20 frames at tt the 10 ns frame took 74.6 s against 93.6 s at 12 ns, with the same codes; a 100 ps or 200 ps maximum step instead gave fewer time points but the same CPU time.
 
 **Larger finelin time step.** A 100 ps or 200 ps cap moved stop 6 from code 9 to 8, so the cap stays at 50 ps.
 
