@@ -84,7 +84,7 @@ A second reading of the plan and the specification gave three more cases. Each w
      - serious
      - Slope and DNL would be judged only on the schematic line, since the drawn unit is one slice and the assembled line, samplers, bias and SCLK spine are never extracted together. A wiring error that makes one stage 0.6 LSB long would pass.
      - The whole fine TDC, with samplers, bias and spine, is to be drawn as one analog configuration, with fine_slope and fine_dnl held on its extracted netlist at every corner, DNL with mismatch, and its CPU time budgeted.
-     - Not built yet. The layout is listed in ``signoff/pending`` (drawn_core, drawn_finelin).
+     - ``layout/fine_tdc.py`` draws the fine TDC whole, and ``signoff/suwtof.toml`` lists it as a drawn cell whose merged extracted netlist (``make extracted``) the trim, finelin and pixel benches simulate at every corner, fine_dnl with its mismatch samples. The figures that miss are in ``signoff/pending``.
    * - S2
      - serious
      - One line fitted across the coarse boundary hides most of a stage delay error, because the clock fixes the spacing of the boundaries. Stages 5.3% short read about 1.2% on the full fit while the boundary bin passes DNL.
@@ -124,7 +124,7 @@ The whole pixel was run on transistors at tt and its project read against the pl
      - serious
      - OUTB's wiring was estimated at 1 fF while the range at tt had about 1 fF of margin.
      - One slice drawn and extracted first, its wiring used before the span was centred, and the trim range held on the extracted fine TDC alone.
-     - The fine TDC is drawn but its extracted netlist is not yet signed off (``signoff/pending``, drawn_core and fine_tdc).
+     - ``signoff run signoff/fine_tdc.toml`` (row trim_range on the extracted fine TDC alone at every corner, with DRC, LVS and extraction), and the trim rows of ``signoff/suwtof.toml`` on the same netlist. The span was not re-centred (``doc/failures.md``, attempt 3), and trim_range misses at ff_hot (``signoff/pending``).
    * - T4
      - minor
      - The APD bench model clamped the anode low for its first 10 ps, so no bench showed how the bistable AQC powers up.
@@ -134,7 +134,7 @@ The whole pixel was run on transistors at tt and its project read against the pl
      - serious
      - The sign-off run took about 2.95 CPU hours before the model, logic, flow, layout and faults were added.
      - Shorter finelin frames, shorter pixel frames and a deliberate maximum time step, each checked against the codes it gives.
-     - The pixel bench now runs at a 50 ps maximum step with 22 ns calibration frames and 8 ns frame-off time, with the same codes at tt. finelin is unchanged (``signoff/pending``, finelin_cpu). CPU times in ``README.md``.
+     - The pixel bench runs at a 50 ps maximum step with 22 ns calibration frames and 8 ns frame-off time, with the same codes at tt. finelin runs 10 ns frames with SCLK stopped after the capture edge, with the same codes at tt but one boundary stop. The CPU table is in ``README.md``. On the extracted fine TDC the run is still over 3 CPU hours (``signoff/pending``, cpu_budget).
    * - T6
      - minor
      - The RTL testbenches carried planted bugs as ``ifdef`` switches in project code.

@@ -1,6 +1,6 @@
 # Crossings and CLKC skew
 
-The sign-off corners of `signoff/suwtof.toml` move the transistors, the supply, the temperature and the passives together, slow with high resistors and capacitors at 1.62 V and -40 C, fast with low ones at 1.98 V and 85 C. The ranges also allow the crossings in which one of them moves against the others. Each block's shortest bench is run once at each crossing, and the whole pixel is run at ff_hot with CLKC moved against CLKF. These runs are records kept outside CI, so they add no corner to the sign-off run.
+The sign-off corners of `signoff/suwtof.toml` move the transistors, the supply, the temperature and the passives together, slow with high resistors and capacitors at 1.62 V and -40 C, fast with low ones at 1.98 V and 85 C. The ranges also allow the crossings in which one of them moves against the others. Each block's shortest bench is run once at each crossing, and the whole pixel is run at ff_hot with CLKC moved against CLKF. These runs are records kept outside CI, so they add no corner to the sign-off run. The fine TDC in them is the extracted layout, as in the sign-off.
 
 ## Corners
 
@@ -22,7 +22,7 @@ Both targets exit non-zero when a run gives no figure or a row is missed. A miss
 
 ## Results at the crossings
 
-Every figure below is from the schematics with estimated wire loads, from one `make crossings` run on the present circuits (the first-cut fine TDC). Where a bench prints a figure more than once, the row shows the worst.
+The front-end figures are from the schematics, the trim figures from the extracted fine TDC (the merged netlist of `make extracted`, third trim attempt), all from one `make crossings` run on commit fcc486c. Where a bench prints a figure more than once, the row shows the worst.
 
 | Bench | Figure | Limit | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ Every figure below is from the schematics with estimated wire loads, from one `m
 | aqc | reset_ns | at most 1.5 ns | 0.514 | 0.611 | 0.386 |
 | holdoff | shortest_ns | at most 3 ns | 1.57 | 1.01 | 0.777 |
 | holdoff | longest_ns | at least 6 ns | 1938 | 85.5 | 11.4 |
-| trim | range_pct | at least 45% | 41.78, missed | 41.83, missed | 47.42 |
-| trim | step_max_pct | at most 3% | 2.75 | 2.81 | 3.16, missed |
-| trim | stage_mid_ps | | 249.4 | 188.2 | 192.5 |
+| trim | range_pct | at least 45% | 45.26 | 42.92, missed | 52.87 |
+| trim | step_max_pct | at most 3% | 3.06, missed | 2.85 | 3.55, missed |
+| trim | stage_mid_ps | | 271.1 | 180.3 | 194.2 |
 
-The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, where the hot reset switch has only 1.62 V of gate drive, and it is longer than the 0.513 ns at ss_cold in the sign-off run of commit 416ce3c. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than the 2.50 us at ss_cold in that run, because the low capacitors shrink the ramp capacitor, and at ff_hot_high_rc it is 11.4 ns against 8.29 ns at ff_hot.
+The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, where the hot reset switch has only 1.62 V of gate drive. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than at ss_cold, because the low capacitors shrink the ramp capacitor.
 
-The first-cut line misses its trim rows at all three crossings. Its mid-span delay runs from 249 ps at ss_cold_low_rc to 188 ps at ff_hot_low_vdd. The range is narrowest at the two crossings with low passives, and the largest step is widest at ff_hot_high_rc, where the range is widest too. The trim row will be run again on the redesigned fine TDC.
+The trim span follows the passives more than the transistors. High resistors and capacitors widen it (52.9% at ff_hot_high_rc, against 44.3% at ff_hot), and low ones narrow it (42.9% at ff_hot_low_vdd). The step row then misses wherever the span is wide, because the largest step is about 1.04 times the mean there. The mid-span delay stays between 180 and 271 ps, so 200 ps lies inside the span at every crossing. These misses are those of the sign-off corners, and `signoff/pending` holds them with the analysis of the three attempts in `doc/failures.md`.
 
 ## Results with CLKC skew
 

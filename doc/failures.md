@@ -86,6 +86,8 @@ The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt
 
 **Extracted samplers slow at ss_cold.** On the extracted fine TDC the sampler outputs settle 0.6 to 0.9 ns after the SCLK source edge at tt and up to about 1.5 ns at ss_cold, against 0.3 and 0.5 ns in the plan. The sampler's inner nodes carry 7 to 15 fF of wiring (p1 6.7 fF, p2 10.6 fF, x1 15.0 fF in slice 5) against the 1 um input pair and tail, and the SCLK spine 82 fF. finelin read the samplers 1.5 ns after each edge and stopped at ss_cold on a boundary sampler at 1.29 V (under 80% of 1.62 V). The bench now reads 0.1 ns before the next edge, where the pixel's capture register takes Q. The sampler's clock to Q stays open in `signoff/pending` (sampler_clock_to_q): a drawn sampler with shorter inner wiring and a faster spine is the fix.
 
+**Pixel power on the extracted fine TDC.** The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`) gives 1.321 mW on the extracted fine TDC, against 0.803 mW for the first cut on schematics with estimated wire loads, with the same codes. The delay bias draws about 23 uA when idle (trim bench operating point, 42 uW), so the rise comes from the clocked nodes. From the extracted capacitances, the SCLK spine carries 82 fF of wiring and each sampler 7 to 15 fF on each inner node, which at 500 MHz and 1.8 V comes to about 0.13 mW for the spine and 0.3 mW for the ten samplers more than the schematic. This estimate is not a measured breakdown. A compact sampler with its input pair beside the latch, and a shorter spine, is the fix, together with the sampler's clock to Q above.
+
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
 ## Benches
