@@ -18,16 +18,16 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-Every figure is from the schematics, with estimated wire loads, and comes from the whole `signoff run signoff/suwtof.toml` that `.ci/run` ran on a clean clone of commit 416ce3c, except the startup row, which comes from `signoff sim` runs of that bench at each corner. A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m (`make extracted`). The front end and the logic are schematics. A figure marked unmet or not measured is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown. Each figure comes from a `signoff sim signoff/suwtof.toml BENCH --corner C` run of commit fcc486c, without mismatch. The sign-off run of CI adds the eight mismatch samples of fine_dnl at each corner.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.15 | 0.15 |
-| power | pixel.power_mw | at most 1.0 mW at tt | 0.803 | | |
-| fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0.30 | 0.55 | 3.64 |
-| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.11 | 0.20 | 0.92, unmet |
-| trim_range | trim.range_pct | at least 45% | 45.18 | 47.80 | 40.53, unmet |
-| trim_step | trim.step_max_pct | at most 3% | 2.98 | 3.16, unmet | 2.71 |
+| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.35 | 0.35 |
+| power | pixel.power_mw | at most 1.0 mW at tt | 1.321, unmet | | |
+| fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0.56 | not measured | 0.97 |
+| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.10 without mismatch | not measured | 0.21 without mismatch |
+| trim_range (both configurations) | trim.range_pct | at least 45% | 46.71 | 51.20 | 44.29, unmet |
+| trim_step | trim.step_max_pct | at most 3% | 3.07, unmet | 3.44, unmet | 2.99 |
 | quench | aqc.quench_ns | at most 1.5 ns | 0.462 | 0.793 | 0.385 |
 | reset | aqc.reset_ns | at most 1.5 ns | 0.424 | 0.513 | 0.307 |
 | holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
@@ -37,32 +37,37 @@ Every figure is from the schematics, with estimated wire loads, and comes from t
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | not built | | |
 | flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
 
-The power row is set at tt alone. The pixel bench gave 0.613 mW at ss_cold and 1.089 mW at ff_hot in `signoff sim` runs, for information. The pixel bench chose trim codes 15, 1 and 31 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.36, 0.49 and 0.29 ns. At ff_hot no code reaches a 2.0 ns line (code 31 gives 1.84 ns), which is why fine_dnl and trim_range miss there. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
+The front-end rows (quench, reset, holdoff and startup) are those of the sign-off run of commit 416ce3c and of the startup runs recorded in `doc/crossings.md`, because the front end has not changed since. The trim figures at ss_cold and ff_hot come from `signoff sim signoff/fine_tdc.toml trim --corner C`, which simulates the same netlist.
+
+The power row is set at tt alone. The pixel bench gave 1.003 mW at ss_cold and 1.732 mW at ff_hot, for information. It chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.39, 0.52 and 0.30 ns. On the extracted fine TDC, finelin stops at ss_cold because a sampler output still sits between the rails 0.1 ns before the next clock edge, and the pixel draws 0.52 mW more than the first cut, mostly in the SCLK spine and sampler wiring (`doc/failures.md`). pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
+
+The layout of the fine TDC (380.2 by 113.6 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
 ## Set-up
 
-The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. It also needs ngspice, Icarus Verilog, yosys, OpenROAD and the SKY130 kit under `$PDK_ROOT`, and Python 3 with numpy and pytest (`requirements.txt`).
+The project needs the sign-off command `signoff`, which judges every figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in `signoff/pending`. It also needs ngspice, Icarus Verilog, yosys, OpenROAD, Magic and Netgen (through `signoff extract`), the SKY130 kit under `$PDK_ROOT`, a Python with the klayout module in `$PYTHON_EXE` for the layout script, and Python 3 with numpy and pytest (`requirements.txt`).
 
 On a fresh machine these two commands do all the set-up and the work:
 
 ```
-make pixel    # synthesise pixel_logic, then simulate the whole pixel at tt and print the decoded time
+make pixel    # synthesise pixel_logic, draw and extract the fine TDC, then simulate the whole pixel at tt
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make crossings` and `make clkc-skew` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make signoff` runs the whole sign-off, as `.ci/run` does, and takes about an hour of CPU.
+`make crossings` and `make clkc-skew` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract` and merges its fingers into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, delay_bias, delay_stage, saff, tdc_slice, and the parents fine_tdc and pixel |
+| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
+| `layout/` | the klayout.db script that draws the fine TDC, the finger merge of its extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`, written to `build/logic/`) |
-| `benches/` | ngspice decks (aqc, holdoff, trim), command benches (finelin, pixel), the APD bench model, the early power deck of pixel_logic |
+| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel), the records outside the sign-off (crossings, CLKC skew), the APD bench model, the early power deck of pixel_logic |
 | `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode |
-| `signoff/` | the sign-off configuration, the locked copy of the limits, and the list of open items |
-| `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/` |
+| `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
+| `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures |
 
 ## CPU time
