@@ -299,25 +299,25 @@ def sampler_devices():
         Mos("M2", "n", 1, 0.15, 1, "x2", "OUT", "tail"),
     ]
     p_row = [
-        Mos("M5", "p", 0.6, 0.15, 1, "p1", "p2", "VDD"),
-        Mos("MA1", "p", 0.84, 0.15, 1, "Q", "p1", "VDD"),
-        Mos("MA2", "p", 0.84, 0.15, 1, "Q", "QB", "VDD"),
-        Mos("MB2", "p", 0.84, 0.15, 1, "QB", "Q", "VDD"),
-        Mos("MB1", "p", 0.84, 0.15, 1, "QB", "p2", "VDD"),
-        Mos("M6", "p", 0.6, 0.15, 1, "p2", "p1", "VDD"),
-        Mos("M7", "p", 0.42, 0.15, 1, "p1", "CLK", "VDD"),
-        Mos("M9", "p", 0.42, 0.15, 1, "x1", "CLK", "VDD"),
-        Mos("M10", "p", 0.42, 0.15, 1, "x2", "CLK", "VDD"),
-        Mos("M8", "p", 0.42, 0.15, 1, "p2", "CLK", "VDD"),
+        Mos("M5", "p", 2, 0.15, 1, "p1", "p2", "VDD"),
+        Mos("MA1", "p", 1.2, 0.15, 1, "Q", "p1", "VDD"),
+        Mos("MA2", "p", 1.2, 0.15, 1, "Q", "QB", "VDD"),
+        Mos("MB2", "p", 1.2, 0.15, 1, "QB", "Q", "VDD"),
+        Mos("MB1", "p", 1.2, 0.15, 1, "QB", "p2", "VDD"),
+        Mos("M6", "p", 2, 0.15, 1, "p2", "p1", "VDD"),
+        Mos("M7", "p", 0.7, 0.15, 1, "p1", "CLK", "VDD"),
+        Mos("M9", "p", 0.7, 0.15, 1, "x1", "CLK", "VDD"),
+        Mos("M10", "p", 0.7, 0.15, 1, "x2", "CLK", "VDD"),
+        Mos("M8", "p", 0.7, 0.15, 1, "p2", "CLK", "VDD"),
     ]
     n_row = [
-        Mos("M3", "n", 0.6, 0.15, 1, "p1", "p2", "x1"),
-        Mos("M4", "n", 0.6, 0.15, 1, "p2", "p1", "x2"),
-        Mos("MA3", "n", 0.84, 0.15, 1, "Q", "p1", "qa"),
-        Mos("MA4", "n", 0.84, 0.15, 1, "qa", "QB", "VSS"),
-        Mos("MB4", "n", 0.84, 0.15, 1, "qb", "Q", "VSS"),
-        Mos("MB3", "n", 0.84, 0.15, 1, "QB", "p2", "qb"),
-        Mos("MT", "n", 1, 0.15, 1, "tail", "CLK", "VSS"),
+        Mos("M3", "n", 1.5, 0.15, 1, "p1", "p2", "x1"),
+        Mos("M4", "n", 1.5, 0.15, 1, "p2", "p1", "x2"),
+        Mos("MA3", "n", 1.2, 0.15, 1, "Q", "p1", "qa"),
+        Mos("MA4", "n", 1.2, 0.15, 1, "qa", "QB", "VSS"),
+        Mos("MB4", "n", 1.2, 0.15, 1, "qb", "Q", "VSS"),
+        Mos("MB3", "n", 1.2, 0.15, 1, "QB", "p2", "qb"),
+        Mos("MT", "n", 2, 0.15, 1, "tail", "CLK", "VSS"),
     ]
     return input_row, input_row_b, p_row, n_row
 
@@ -601,12 +601,12 @@ def draw_clock_buffer(layout, slice_geometry, feed_x):
     free = [x for x in (2.0, 3.0, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0) if abs(x - feed_x) > 0.8]
     slots["SCLK"], slots["sck1"] = free[0], free[2]
     n_row = [
-        Mos("KN1", "n", 0.5, 0.15, 1, "sck1", "SCLK", "VSS"),
-        Mos("KN2", "n", 3, 0.15, 2, "spine", "sck1", "VSS"),
+        Mos("KN1", "n", 1, 0.15, 1, "sck1", "SCLK", "VSS"),
+        Mos("KN2", "n", 4.5, 0.15, 2, "spine", "sck1", "VSS"),
     ]
     p_row = [
-        Mos("KP1", "p", 1, 0.15, 1, "sck1", "SCLK", "VDD"),
-        Mos("KP2", "p", 6, 0.15, 2, "spine", "sck1", "VDD"),
+        Mos("KP1", "p", 2, 0.15, 1, "sck1", "SCLK", "VDD"),
+        Mos("KP2", "p", 9, 0.15, 2, "spine", "sck1", "VDD"),
     ]
     units = [
         Unit("n", "VSS", n_row, ["spine", "sck1", "SCLK"]),
