@@ -41,7 +41,7 @@ The front-end rows (quench, reset, holdoff and startup) are those of the sign-of
 
 The power row is set at tt alone. The pixel bench gave 1.003 mW at ss_cold and 1.732 mW at ff_hot, for information. It chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.39, 0.52 and 0.30 ns. On the extracted fine TDC, finelin stops at ss_cold because a sampler output still sits between the rails 0.1 ns before the next clock edge, and the pixel draws 0.52 mW more than the first cut, mostly in the SCLK spine and sampler wiring (`doc/failures.md`). pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
-The layout of the fine TDC (380.2 by 113.6 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
+The layout of the fine TDC (380.2 by 118.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
 ## Set-up
 

@@ -84,9 +84,9 @@ The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt
 
 **Device bypass.** `.options bypass=1` on the finelin sweep at tt took the same CPU time (417 s) and left a sampler output between the rails at a read instant, so it is not used.
 
-**Extracted samplers slow at ss_cold.** On the extracted fine TDC the sampler outputs settle 0.6 to 0.9 ns after the SCLK source edge at tt and up to about 1.5 ns at ss_cold, against 0.3 and 0.5 ns in the plan. The sampler's inner nodes carry 7 to 15 fF of wiring (p1 6.7 fF, p2 10.6 fF, x1 15.0 fF in slice 5) against the 1 um input pair and tail, and the SCLK spine 82 fF. finelin read the samplers 1.5 ns after each edge and stopped at ss_cold on a boundary sampler at 1.29 V (under 80% of 1.62 V). The bench now reads 0.1 ns before the next edge, where the pixel's capture register takes Q. The sampler's clock to Q stays open in `signoff/pending` (sampler_clock_to_q): a drawn sampler with shorter inner wiring and a faster spine is the fix.
+**Extracted samplers slow at ss_cold.** On the extracted fine TDC the sampler outputs settled 0.6 to 0.9 ns after the SCLK source edge at tt and up to about 1.5 ns at ss_cold, against 0.3 and 0.5 ns in the plan. The sampler's inner nodes carry 7 to 15 fF of wiring (p1 6.7 fF, p2 10.6 fF, x1 15.0 fF in slice 5) against the 1 um input pair and tail, and the SCLK spine 82 fF. finelin read the samplers 1.5 ns after each edge and stopped at ss_cold on a boundary sampler at 1.29 V (under 80% of 1.62 V). Read 0.1 ns before the next edge, where the pixel's capture register takes Q, 8 of 393 reads at ss_cold still sat between the rails. The waveforms of those frames showed three causes: the minimum-size precharge left p2 and x2 near 1.1 V at the end of the 1 ns low phase, so each decision started unbalanced, the latch regenerated slowly, and the spine rose about 300 ps after the SCLK source edge. The latch pairs went from 0.6 to 1.5 um (NMOS) and 2 um (PMOS), the tail from 1 to 2 um, the precharge from 0.42 to 0.7 um, the NAND latch from 0.84 to 1.2 um, and the SCLK buffer from 6 and 3 um to 9 and 4.5 um, with the input pair kept at 1 um so that the trim does not move. finelin at ss_cold then passed with no read between the rails (slope_error_pct 0.545, dnl_max_lsb 0.1, `signoff sim signoff/suwtof.toml finelin --corner ss_cold --samples 0`), the worst output leaving the band 1.65 ns after its edge, and the trim at tt stayed at range_pct 46.708 and step_max_pct 3.065. Clean decisions still take 0.95 to 1.45 ns at ss_cold, so the sampler's clock to Q stays open in `signoff/pending` (sampler_clock_to_q): a sampler drawn with its input pair beside the latch, and shorter inner wiring, is the fix.
 
-**Pixel power on the extracted fine TDC.** The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`) gives 1.321 mW on the extracted fine TDC, against 0.803 mW for the first cut on schematics with estimated wire loads, with the same codes. The delay bias draws about 23 uA when idle (trim bench operating point, 42 uW), so the rise comes from the clocked nodes. From the extracted capacitances, the SCLK spine carries 82 fF of wiring and each sampler 7 to 15 fF on each inner node, which at 500 MHz and 1.8 V comes to about 0.13 mW for the spine and 0.3 mW for the ten samplers more than the schematic. This estimate is not a measured breakdown. A compact sampler with its input pair beside the latch, and a shorter spine, is the fix, together with the sampler's clock to Q above.
+**Pixel power on the extracted fine TDC.** The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`) gave 1.321 mW on the extracted fine TDC with the first sampler, against 0.803 mW for the first cut on schematics with estimated wire loads, with the same codes. The delay bias draws about 23 uA when idle (trim bench operating point, 42 uW), so the rise comes from the clocked nodes. From the extracted capacitances, the SCLK spine carries 82 fF of wiring and each sampler 7 to 15 fF on each inner node, which at 500 MHz and 1.8 V comes to about 0.13 mW for the spine and 0.3 mW for the ten samplers more than the schematic. This estimate is not a measured breakdown. The wider sampler that settles at ss_cold (above) takes the pixel to 1.519 mW at tt. A compact sampler with its input pair beside the latch, a shorter spine, and the precharge and NAND latch trimmed back once the wiring is short, are the fix.
 
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
