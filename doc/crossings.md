@@ -40,12 +40,12 @@ The trim span follows the passives more than the transistors. High resistors and
 
 ## Results with CLKC skew
 
-The pixel bench at ff_hot decodes the photon at 162.25 ns after calibrating on the two frames at 12.13 ns and 12.23 ns, at trim code 31. The skew moves every CLKC edge against CLKF, so the bank that the decode takes from PH and the capture of the bank that changes at e2 both see CLKC off the CLKF edge.
+The pixel bench at ff_hot decodes the photon at 162.25 ns after calibrating on the two frames at 12.13 ns and 12.23 ns, at trim code 30, on the extracted fine TDC with the widened sampler. The skew moves every CLKC edge against CLKF, so the bank that the decode takes from PH and the capture of the bank that changes at e2 both see CLKC off the CLKF edge.
 
 | CLKC against CLKF | stop_error_lsb | Codes of the three frames | Run |
 |---|---|---|---|
-| on the CLKF edge | 0.15 | 61, 62, 812 | `signoff sim signoff/suwtof.toml pixel --corner ff_hot` |
-| 150 ps early | 0.15 | 61, 62, 812 | `make clkc-skew` |
-| 150 ps late | 0.15 | 61, 62, 812 | `make clkc-skew` |
+| on the CLKF edge | 0.65 | 62, 62, 813 | `.ci/run` of commit 412b984 |
+| 150 ps early | 0.15 | 62, 63, 813 | `make clkc-skew` on commit 412b984 |
+| 150 ps late | 0.65 | 62, 62, 813 | `make clkc-skew` on commit 412b984 |
 
-Neither skew moves a code, and no frame decodes with ERR. Note that the power row is set at tt alone, but `signoff sim --corner ff_hot` judges it at ff_hot as well, and each of these runs reports it missed (1.10 to 1.12 mW). The record keeps the stop row and the decoded code only.
+The measurement frame decodes to the same code in all three. The ERR output was not read in these runs. The second calibration frame moves by one code with CLKC early, because its stop sits near a code boundary, and that moves the calibrated latency by 0.1 ns and the stop error from 0.65 to 0.15 LSB. Note that the power row is set at tt alone, but `signoff sim --corner ff_hot` judges it at ff_hot as well, and each of these runs reports it missed (1.99 mW). The record keeps the stop row and the decoded code only.
