@@ -79,7 +79,7 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | startup (two supply ramps) | suwtof | 3 | a few seconds | |
 | trim (32 codes on the extracted fine TDC) | suwtof | 3 | 197 s at tt, 238 s at ss_cold, 201 s at ff_hot | `signoff sim signoff/fine_tdc.toml trim`, alone |
 | trim | fine_tdc | 3, and 3 more for the planted layout fault | as above | |
-| finelin (trim search and 121 frames of 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 435 s at tt, 433 s at ss_cold, 500 s at ff_hot | `signoff sim signoff/suwtof.toml finelin --samples 0`, shared |
-| pixel (trim search and three frames) | suwtof | 3 | 544 s at tt, 545 s at ff_hot, 654 s at ss_cold | `signoff sim signoff/suwtof.toml pixel`, shared |
+| finelin (trim search and 121 frames of 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 435 s at tt and 500 s at ff_hot with the first sampler, 433 s at ss_cold with the widened one | `signoff sim signoff/suwtof.toml finelin --samples 0`, shared |
+| pixel (trim search and three frames) | suwtof | 3 | 544 s at tt and 545 s at ff_hot with the first sampler, 654 s at ss_cold with the widened one | `signoff sim signoff/suwtof.toml pixel`, shared |
 
 Added up, the benches come to about 4.4 CPU hours, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). finelin takes three quarters of it. In 20-frame cuts of the finelin sweep at tt, outside the sign-off, each time point of the extracted netlist cost about 8.5 ms with the line idle and more during the edges, and a whole sweep takes about 31,000 points, so a cheaper extracted line or fewer frames is the next step. The `.ci/run` of a clean clone of commit 412b984 took 55 minutes 54 seconds of wall time on this 8-core machine, with an empty HOME, and 357 minutes of user CPU time in all (5.9 hours, with eight runs sharing the cores for most of it, which makes each run slower than alone). On two cores it would not finish within 120 minutes.

@@ -88,6 +88,8 @@ The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt
 
 **Pixel power on the extracted fine TDC.** The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`) gave 1.321 mW on the extracted fine TDC with the first sampler, against 0.803 mW for the first cut on schematics with estimated wire loads, with the same codes. The delay bias draws about 23 uA when idle (trim bench operating point, 42 uW), so the rise comes from the clocked nodes. From the extracted capacitances, the SCLK spine carries 82 fF of wiring and each sampler 7 to 15 fF on each inner node, which at 500 MHz and 1.8 V comes to about 0.13 mW for the spine and 0.3 mW for the ten samplers more than the schematic. This estimate is not a measured breakdown. The wider sampler that settles at ss_cold (above) takes the pixel to 1.519 mW at tt. A compact sampler with its input pair beside the latch, a shorter spine, and the precharge and NAND latch trimmed back once the wiring is short, are the fix.
 
+**Planted layout fault not judged.** The layout fault (TUNE lines under the bottom plates) takes range_pct at tt from 46.7 to 44.5%, but signoff judges a fault only on a row that passes without it, and trim_range misses at ff_hot on the clean layout. The fault waits in `signoff/pending` until the range is met at every corner.
+
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
 ## Benches
