@@ -17,6 +17,7 @@ module logic_reset_tb;
   logic        RST_N = 1'b1;
   logic [4:0]  TRIM = 5'd15;
   logic [10:1] Q = 'x;
+  logic        STOP = 1'bx;
   logic [30:0] TUNE;
   logic        ARM, SCLK, PH, HIT;
   logic [13:0] A, B;
@@ -26,7 +27,7 @@ module logic_reset_tb;
   logic        ERR, READY;
 
   pixel_logic pixel (
-    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q),
+    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q), .STOP(STOP),
     .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
   );
 
@@ -34,6 +35,9 @@ module logic_reset_tb;
     .RCLK(RCLK), .RST_N(RST_N), .START(START), .A(A), .B(B), .PH(PH), .Q(QCAP), .HIT(HIT),
     .TOF(TOF), .ERR(ERR), .READY(READY)
   );
+
+  // Clear the stop latch while ARM is low, as the real one does
+  always @(ARM) if (ARM !== 1'b1) STOP = 1'b0;
 
   // Flush the samplers on SCLK, as the real ones do once the line is clear
   always @(posedge SCLK) Q <= #0.4 '0;

@@ -30,13 +30,15 @@ module logic_tb;
   logic        RST_N = 1'b0;
   logic [4:0]  TRIM = 5'd15;
   logic [10:1] Q = '0;
+  logic        STOP = 1'b0;
+  logic        photon = 1'b0;
   logic [30:0] TUNE;
   logic        ARM, SCLK, PH, HIT;
   logic [13:0] A, B;
   logic [10:1] QCAP;
 
   pixel_logic pixel (
-    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q),
+    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q), .STOP(STOP),
     .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
   );
 
@@ -53,8 +55,6 @@ module logic_tb;
   // Stand-in for the AQC and stop latch: a photon sets STOP at once while ARM is
   // high, and STOP clears while ARM is low. The bench places STOP edges, so the
   // decoded time is (TOF - 0.5) x 200 ps with no latency.
-  logic STOP = 1'b0;
-  logic photon = 1'b0;
 
   always @(posedge photon)
     if (ARM === 1'b1) STOP = 1'b1;

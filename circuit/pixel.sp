@@ -16,7 +16,7 @@ Xtdc STOP SCLK TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 TUNE5 TUNE6 TUNE7 TUNE8 TUNE9 TUNE1
 + fine_tdc
 
 * logic, synthesised to kit cells
-Xlogic CLKF CLKC EN RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1
+Xlogic CLKF CLKC EN RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3 Q2 Q1 STOP
 + TUNE30 TUNE29 TUNE28 TUNE27 TUNE26 TUNE25 TUNE24 TUNE23 TUNE22 TUNE21 TUNE20 TUNE19
 + TUNE18 TUNE17 TUNE16 TUNE15 TUNE14 TUNE13 TUNE12 TUNE11 TUNE10 TUNE9 TUNE8 TUNE7 TUNE6
 + TUNE5 TUNE4 TUNE3 TUNE2 TUNE1 TUNE0 ARM SCLK A13 A12 A11 A10 A9 A8 A7 A6 A5 A4 A3 A2 A1

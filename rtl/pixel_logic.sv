@@ -6,6 +6,7 @@ module pixel_logic (
   input  logic        RST_N,
   input  logic [4:0]  TRIM,
   input  logic [10:1] Q,
+  input  logic        STOP,
   output logic [30:0] TUNE,
   output logic        ARM,
   output logic        SCLK,
@@ -191,10 +192,24 @@ module pixel_logic (
       B <= bank_b;
     end
 
-  // Sampler clock, stopped from the capture to the end of the frame
+  // Sampler clock. It runs while the frame is off, so the samplers flush,
+  // stops while the frame is armed and waiting, starts at the STOP and stops
+  // again at the capture until the frame ends. STOP is asynchronous to CLKF:
+  // the fine TDC delays the STOP's rising edge ahead of its line by more than
+  // the gate's worst late pulse, so a pulse released from inside the gate's
+  // setup window always finds tap 1 low.
+  logic sampler_enable;
+
+  sky130_fd_sc_hd__a21bo_1 sampler_enable_gate (
+    .A1   (STOP),
+    .A2   (ARM),
+    .B1_N (enable_q),
+    .X    (sampler_enable)
+  );
+
   sky130_fd_sc_hd__dlclkp_2 sampler_gate (
     .CLK  (clkf_buffered),
-    .GATE (~(HIT & enable_q)),
+    .GATE (sampler_enable),
     .GCLK (SCLK)
   );
 

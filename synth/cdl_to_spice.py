@@ -15,6 +15,7 @@ PORTS = (
     ["CLKF", "CLKC", "EN", "RST_N"]
     + bus("TRIM", 4, 0)
     + bus("Q", 10, 1)
+    + ["STOP"]
     + bus("TUNE", 30, 0)
     + ["ARM", "SCLK"]
     + bus("A", 13, 0)

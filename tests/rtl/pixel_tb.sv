@@ -29,19 +29,19 @@ module pixel_tb;
   logic        RST_N = 1'b0;
   logic [4:0]  TRIM = 5'd13;
   logic [10:1] Q = '0;
+  logic        STOP = 1'b0;
+  logic        photon = 1'b0;
   logic [30:0] TUNE;
   logic        ARM, SCLK, PH, HIT;
   logic [13:0] A, B;
   logic [10:1] QCAP;
 
   pixel_logic dut (
-    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q),
+    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q), .STOP(STOP),
     .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
   );
 
   // Stop latch, cleared while ARM is low
-  logic STOP = 1'b0;
-  logic photon = 1'b0;
 
   always @(posedge photon)
     if (ARM === 1'b1) STOP = 1'b1;

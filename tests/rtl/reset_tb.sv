@@ -16,6 +16,7 @@ module reset_tb;
   logic        RST_N = 1'b1;
   logic [4:0]  TRIM = 5'd21;
   logic [10:1] Q = '0;
+  logic        STOP = 1'b0;
   logic [30:0] TUNE;
   logic        ARM, SCLK, PH, HIT;
   logic [13:0] A, B;
@@ -25,7 +26,7 @@ module reset_tb;
   logic        ERR, READY;
 
   pixel_logic pixel (
-    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q),
+    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q), .STOP(STOP),
     .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
   );
 
