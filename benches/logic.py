@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: pixel_logic and tof_decode in Icarus, with a reset test."""
+"""Logic bench: pixel_logic and tof_decode inside the timed model in Icarus, with a reset test."""
 
 import os
 import re
@@ -33,12 +33,12 @@ def kit_models():
 
 def simulate(top, folder, root=ROOT):
     """Compile and run one testbench on the RTL under root, and return its output."""
-    sources = [BENCHES / f"{top}.sv", root / "rtl" / "pixel_logic.sv", root / "rtl" / "tof_decode.sv",
-               *kit_models()]
+    sources = [BENCHES / f"{top}.sv", ROOT / "model" / "pixel_model.sv", root / "rtl" / "pixel_logic.sv",
+               root / "rtl" / "tof_decode.sv", *kit_models()]
     binary = folder / f"{top}.vvp"
     print(f"logic: compiling {top}", flush=True)
     try:
-        compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", top,
+        compiled = subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-I", str(ROOT / "model"), "-s", top,
                                    "-o", str(binary), *map(str, sources)],
                                   capture_output=True, text=True)
     except FileNotFoundError as error:

@@ -1,15 +1,21 @@
 // Logic bench
 `timescale 1ns/1ps
 
+`ifndef PIXEL_MODEL_DELAYS
+`define PIXEL_MODEL_DELAYS "pixel_model_delays.svh"
+`endif
+
 module logic_tb;
 
   localparam real PERIOD      = 2.0;
   localparam real STAGE       = 0.2;
-  localparam real CLK_TO_Q    = 0.4;
   localparam real RCLK_HALF   = 2.0;
   localparam real OFF_TIME    = 8.0;
   localparam int  FULL_EDGES  = 10000;
   localparam real NO_PHOTON   = -1.0e9;
+
+  // The model's delays, the ideal set unless PIXEL_MODEL_DELAYS names another
+  `include `PIXEL_MODEL_DELAYS
 
   // Clocks
   logic CLKF = 1'b0;
@@ -25,54 +31,29 @@ module logic_tb;
     if (clkc_skew >= 0.0) #(clkc_skew) CLKC = ~CLKC;
     else                  #(PERIOD + clkc_skew) CLKC = ~CLKC;
 
-  // Pixel logic
+  // Timed pixel model with pixel_logic and tof_decode inside
   logic        EN = 1'b0;
   logic        RST_N = 1'b0;
   logic [4:0]  TRIM = 5'd15;
-  logic [10:1] Q = '0;
-  logic        STOP = 1'b0;
   logic        photon = 1'b0;
-  logic [30:0] TUNE;
-  logic        ARM, SCLK, PH, HIT;
-  logic [13:0] A, B;
-  logic [10:1] QCAP;
-
-  pixel_logic pixel (
-    .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM), .Q(Q), .STOP(STOP),
-    .TUNE(TUNE), .ARM(ARM), .SCLK(SCLK), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT)
-  );
-
-  // Decoder on the pixel outputs, read in the frame-off time
   logic        START = 1'b0;
+  logic [30:0] TUNE;
+  logic        DET, STOP, ARM, SCLK, PH, HIT;
+  logic [10:1] Q, QCAP;
+  logic [13:0] A, B;
   logic [17:0] TOF;
   logic        ERR, READY;
 
-  tof_decode decoder (
-    .RCLK(RCLK), .RST_N(RST_N), .START(START), .A(A), .B(B), .PH(PH), .Q(QCAP), .HIT(HIT),
-    .TOF(TOF), .ERR(ERR), .READY(READY)
+  pixel_model pixel (
+    .PHOTON(photon), .CLKF(CLKF), .CLKC(CLKC), .EN(EN), .RST_N(RST_N), .TRIM(TRIM),
+    .RCLK(RCLK), .START(START), .DET(DET), .STOP(STOP), .ARM(ARM), .SCLK(SCLK), .Q(Q),
+    .TUNE(TUNE), .A(A), .B(B), .PH(PH), .QCAP(QCAP), .HIT(HIT), .TOF(TOF), .ERR(ERR),
+    .READY(READY)
   );
 
-  // Stand-in for the AQC and stop latch: a photon sets STOP at once while ARM is
-  // high, and STOP clears while ARM is low. The bench places STOP edges, so the
-  // decoded time is (TOF - 0.5) x 200 ps with no latency.
-
-  always @(posedge photon)
-    if (ARM === 1'b1) STOP = 1'b1;
-
-  always @(ARM)
-    if (ARM !== 1'b1) STOP = 1'b0;
-
-  // Delay line at 200 ps a tap, and samplers on SCLK
-  logic [10:1] taps;
-
-  for (genvar i = 1; i <= 10; i++) begin : line
-    assign #(STAGE * i) taps[i] = STOP;
-  end
-
-  real hold_until = 0.0;
-
-  always @(posedge SCLK)
-    if ($realtime >= hold_until) Q <= #(CLK_TO_Q) taps;
+  // The bench places stop times. A photon fires this long before its stop, and its DET
+  // rises LATCH_NS before the stop, so a stop counts only if DET rose while ARM was high.
+  localparam real LATENCY = FRONT_END_NS + LATCH_NS + STOP_DELAY_NS;
 
   // Reference LFSR
   function automatic logic [13:0] lfsr_next(input logic [13:0] state);
@@ -108,40 +89,49 @@ module logic_tb;
   // Sampler record of the running frame
   real         edge0 = 0.0;
   real         frame_end = 0.0;
+  real         stop_rise;
   bit          frame_on = 0;
   int          first_edge;
   logic [10:1] first_sample;
   int          sclk_count = 0;
   int          sclk_after_capture = 0;
+  int          sclk_waiting = 0;
+  int          sclk_running = 0;
+  int          capture_changes = 0;
   logic        hit_before;
 
   // Read HIT as it was just before each edge, as a gate-level netlist updates it within the edge
   assign #0.1 hit_before = HIT;
 
+  always @(posedge STOP)
+    if (frame_on) stop_rise = $realtime;
+
+  // Count the sampler clock edges of each part of the frame
   always @(posedge SCLK) begin
     int k;
     sclk_count++;
-    if (frame_on && hit_before === 1'b1 && $realtime > edge0 + 0.5 && $realtime < frame_end + 0.5)
-      sclk_after_capture++;
     k = $rtoi(($realtime - edge0) / PERIOD + 0.5);
-    if (frame_on && first_edge < 0 && k >= 1 && taps[1] === 1'b1) begin
-      first_edge   = k;
-      first_sample = taps;
+    if (frame_on && k >= 1 && $realtime < frame_end + 0.5) begin
+      if (hit_before === 1'b1) sclk_after_capture++;
+      else if (STOP !== 1'b1)  sclk_waiting++;
+      else                     sclk_running++;
     end
+
+    // Take the samplers' outputs once they have settled
+    fork
+      begin
+        #(SCLK_NS + CLK_TO_Q_NS + 0.01);
+        if (frame_on && first_edge < 0 && k >= 1 && Q[1] === 1'b1) begin
+          first_edge   = k;
+          first_sample = Q;
+        end
+      end
+    join_none
   end
 
-  // Bank activity from the capture to the end of the frame, compared mid-cycle
-  int          bank_toggles = 0;
-  logic [27:0] last_banks = '0;
-  logic [27:0] bank_change;
-
-  // Take the change into a variable first, because Icarus miscounts $countones
-  // of an expression with a concatenation
-  always @(negedge CLKF) begin
-    bank_change = {pixel.bank_a, pixel.bank_b} ^ last_banks;
-    if (HIT === 1'b1 && pixel.enable_q === 1'b1) bank_toggles += $countones(bank_change);
-    last_banks = {pixel.bank_a, pixel.bank_b};
-  end
+  // The captured banks hold from the capture to the end of the frame
+  always @(A, B)
+    if (frame_on && hit_before === 1'b1) capture_changes++;
 
   // Decode of the last frame, checked against the times at which its photons were placed
   int  decode_case;
@@ -167,35 +157,39 @@ module logic_tb;
         real decoded;
         decoded = (real'(TOF) - 0.5) * STAGE;
         if (TOF !== decode_code || ERR !== 1'b0)
-          fail(decode_case, $sformatf("photon at %0.3f ns decoded as TOF %0d ERR %b, expected %0d",
+          fail(decode_case, $sformatf("stop at %0.3f ns decoded as TOF %0d ERR %b, expected %0d",
                                       decode_photon, TOF, ERR, decode_code));
         else if (decoded < decode_photon - STAGE / 2.0 || decoded > decode_photon + STAGE / 2.0)
-          fail(decode_case, $sformatf("photon at %0.3f ns decoded at %0.3f ns", decode_photon,
+          fail(decode_case, $sformatf("stop at %0.3f ns decoded at %0.3f ns", decode_photon,
                                       decoded));
       end
     end
   end
 
-  // Run one frame. Photon times are from t = 0, the CLKF edge at which EN_q rises;
-  // photons before the launch of EN are not fired. A frame ends extra_edges after
-  // its expected capture edge, or after end_edges when that is positive.
-  task automatic run_frame(input int index, input real photon_a, input real photon_b,
+  // Run one frame. Stop times are from t = 0, the CLKF edge at which EN_q rises; a photon
+  // fires LATENCY ahead of its stop, and photons before the launch of EN are not fired.
+  // A frame ends extra_edges after its expected capture edge, or after end_edges when
+  // that is positive.
+  task automatic run_frame(input int index, input real stop_a, input real stop_b,
                            input bit phase, input real launch, input int extra_edges,
-                           input int end_edges = 0, input bit stale = 0);
-    real  photons [2];
+                           input int end_edges = 0);
+    real  stops [2];
     real  first_photon;
+    real  launched;
+    real  busy_until;
     int   expect_edge;
     int   expect_code;
     bit   expect_hit;
     int   last_edge;
     int   off_pulses;
-    int   toggles_before;
+    int   changes_before;
+    int   stop_edge;
     int   k;
     logic [13:0] later, earlier;
 
     case_frames[index]++;
-    photons[0] = photon_a;
-    photons[1] = photon_b;
+    stops[0] = (stop_a <= stop_b || stop_b == NO_PHOTON) ? stop_a : stop_b;
+    stops[1] = (stop_a <= stop_b || stop_b == NO_PHOTON) ? stop_b : stop_a;
 
     // Launch EN so that CLKC rises at edge 0 for phase 1 and falls for phase 0
     forever begin
@@ -203,40 +197,43 @@ module logic_tb;
       #(launch);
       if (CLKC == !phase) break;
     end
+    launched           = $realtime;
     edge0              = $realtime - launch + PERIOD;
     first_edge         = -1;
+    stop_rise          = NO_PHOTON;
     sclk_after_capture = 0;
-    toggles_before     = bank_toggles;
+    sclk_waiting       = 0;
+    sclk_running       = 0;
+    changes_before     = capture_changes;
     frame_on           = 1;
     EN                 = 1'b1;
 
-    // Leave ones in the samplers and drop their edge-0 sample, as a sampler
-    // clock stopped through the frame-off time would
-    if (stale) begin
-      hold_until = edge0 + 0.5;
-      #(CLK_TO_Q) Q = '1;
-    end
-
-    // Fire the photons, and expect the first one at or after t = 0 to be measured
+    // Find the stop that the pixel takes. A photon is lost while DET is still high from
+    // an earlier one, and a stop counts only if its DET rose after ARM did, at t = 0.
     first_photon = NO_PHOTON;
-    foreach (photons[i])
-      if (photons[i] >= 0.0 && (first_photon == NO_PHOTON || photons[i] < first_photon))
-        first_photon = photons[i];
+    busy_until   = NO_PHOTON;
+    foreach (stops[i])
+      if (stops[i] != NO_PHOTON && edge0 + stops[i] - LATENCY >= launched &&
+          stops[i] - LATENCY >= busy_until) begin
+        busy_until = stops[i] - LATENCY + FRONT_END_NS + DET_WIDTH_NS;
+        if (first_photon == NO_PHOTON && stops[i] - LATCH_NS - STOP_DELAY_NS > 0.0)
+          first_photon = stops[i];
+      end
 
     // Fork one process a photon on the task arguments, which stay fixed, because
     // Icarus reads a loop variable in a forked process only once it has moved on
-    if (photon_a != NO_PHOTON && edge0 + photon_a >= $realtime)
+    if (stop_a != NO_PHOTON && edge0 + stop_a - LATENCY >= $realtime)
       fork
         begin
-          #(edge0 + photon_a - $realtime);
+          #(edge0 + stop_a - LATENCY - $realtime);
           photon = 1'b1;
           #0.3 photon = 1'b0;
         end
       join_none
-    if (photon_b != NO_PHOTON && edge0 + photon_b >= $realtime)
+    if (stop_b != NO_PHOTON && edge0 + stop_b - LATENCY >= $realtime)
       fork
         begin
-          #(edge0 + photon_b - $realtime);
+          #(edge0 + stop_b - LATENCY - $realtime);
           photon = 1'b1;
           #0.3 photon = 1'b0;
         end
@@ -244,8 +241,11 @@ module logic_tb;
 
     // Edge e1 is the first whose sample sees tap 1 high, and the capture is at e1 + 1
     if (first_photon != NO_PHOTON) begin
-      expect_edge = $rtoi($ceil((first_photon + STAGE) / PERIOD));
-      expect_code = $rtoi($ceil(first_photon / STAGE));
+      expect_edge = $rtoi($ceil((first_photon + tap_ns(1) - aperture_ns(1) - SCLK_NS) / PERIOD));
+      expect_code = 10 * expect_edge;
+      for (int tap = 1; tap <= 10; tap++)
+        if (first_photon + tap_ns(tap) - aperture_ns(tap) <= expect_edge * PERIOD + SCLK_NS)
+          expect_code--;
       last_edge   = expect_edge + 1 + extra_edges;
     end else begin
       expect_edge = -1;
@@ -267,13 +267,23 @@ module logic_tb;
 
     // Frame outputs
     if (ARM !== 1'b0) fail(index, $sformatf("ARM %b after the frame", ARM));
-    if (HIT !== expect_hit) fail(index, $sformatf("HIT %b, expected %b, photon at %0.3f ns",
+    if (HIT !== expect_hit) fail(index, $sformatf("HIT %b, expected %b, stop at %0.3f ns",
                                                   HIT, expect_hit, first_photon));
     if (sclk_after_capture != 0)
       fail(index, $sformatf("SCLK gave %0d pulses after the capture", sclk_after_capture));
-    if (bank_toggles != toggles_before)
-      fail(index, $sformatf("the banks toggled %0d bits after the capture",
-                            bank_toggles - toggles_before));
+    if (capture_changes != changes_before)
+      fail(index, $sformatf("A or B changed %0d times after the capture",
+                            capture_changes - changes_before));
+
+    // Sampler clock: stopped while armed and waiting, running from the STOP to the capture
+    if (sclk_waiting != 0)
+      fail(index, $sformatf("SCLK gave %0d pulses while armed and waiting", sclk_waiting));
+    if (expect_hit && HIT === 1'b1 && stop_rise != NO_PHOTON) begin
+      stop_edge = $rtoi($ceil((stop_rise + ENABLE_NS - edge0) / PERIOD));
+      if (sclk_running != expect_edge + 2 - stop_edge)
+        fail(index, $sformatf("SCLK gave %0d pulses from the STOP to the capture, expected %0d",
+                              sclk_running, expect_edge + 2 - stop_edge));
+    end
     if ((^{A, B, PH, HIT, QCAP, ARM, TUNE}) === 1'bx)
       fail(index, "unknown output after the frame");
 
@@ -284,7 +294,7 @@ module logic_tb;
         fail(index, $sformatf("first sample with tap 1 high at edge %0d, expected %0d", k,
                               expect_edge));
       if (10 * k - ones(first_sample) != expect_code)
-        fail(index, $sformatf("sampler record gives %0d, photon time gives %0d",
+        fail(index, $sformatf("sampler record gives %0d, stop time gives %0d",
                               10 * k - ones(first_sample), expect_code));
       if (QCAP !== first_sample)
         fail(index, $sformatf("QCAP %b, sample %b", QCAP, first_sample));
@@ -329,7 +339,7 @@ module logic_tb;
     case_name = '{"consecutive frames", "both CLKC phases", "CLKC 150 ps early",
                   "CLKC 150 ps late", "no photon", "two photons", "photon before the frame",
                   "first count", "last count of the window", "last count of the counter",
-                  "stale samplers"};
+                  "held samples"};
     foreach (case_frames[i]) begin
       case_frames[i]   = 0;
       case_failures[i] = 0;
@@ -387,17 +397,17 @@ module logic_tb;
       run_frame(5, first + 9.0 + 0.1 * j, first, j % 2, 0.3, 6);
     end
 
-    // A photon just before t = 0, alone and with one in the frame
+    // A photon whose DET rises just before t = 0, alone and with one in the frame
     $display("case photon before the frame");
     for (int j = 0; j < 20; j++) begin
-      run_frame(6, -0.005 - 0.05 * j, NO_PHOTON, j % 2, 0.3, 0);
-      run_frame(6, -0.005 - 0.05 * j, 3.003 + 0.13 * j, j % 2, 0.3, 0);
+      run_frame(6, LATCH_NS + STOP_DELAY_NS - 0.005 - 0.05 * j, NO_PHOTON, j % 2, 0.3, 0);
+      run_frame(6, LATCH_NS + STOP_DELAY_NS - 0.005 - 0.05 * j, 3.003 + 0.13 * j, j % 2, 0.3, 0);
     end
 
-    // The first codes of the range
+    // The first codes of the range, from the earliest stop whose DET follows ARM
     $display("case first count");
     for (int j = 0; j < 12; j++) begin
-      run_frame(7, 0.001 + 0.033 * j, NO_PHOTON, j % 2, 0.3, 1);
+      run_frame(7, LATCH_NS + STOP_DELAY_NS + 0.001 + 0.033 * j, NO_PHOTON, j % 2, 0.3, 1);
     end
 
     // The last codes of the 20 us window in full-length frames: 99988, 99989 (the
@@ -414,10 +424,12 @@ module logic_tb;
       run_frame(9, 163819 * STAGE - 0.013 - 0.1 * j, NO_PHOTON, j, 0.3, 0);
     end
 
-    // Ones left in the samplers at the frame start
-    $display("case stale samplers");
+    // A late hit leaves the samplers holding ones from its capture to the frame end, and
+    // only the frame-off flush clears them before an early stop in the next frame
+    $display("case held samples");
     for (int j = 0; j < 20; j++) begin
-      run_frame(10, 0.507 + 0.9 * j, NO_PHOTON, j % 2, 0.3, 0, 0, 1);
+      run_frame(10, 3.913 + 0.07 * j, NO_PHOTON, j % 2, 0.3, 0);
+      run_frame(10, 0.507 + 0.09 * j, NO_PHOTON, j % 2, 0.3, 0);
     end
 
     // Wait for the last decode
