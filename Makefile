@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew clean
+.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew holdoff-sweep plots clean
 
 all: netlist
 
@@ -51,6 +51,14 @@ crossings:
 # Record the whole pixel at ff_hot with CLKC 150 ps early and late, outside the sign-off
 clkc-skew: netlist
 	$(PYTHON) benches/clkc_skew.py
+
+# Record the hold-off against VHOLD at the sign-off corners, outside the sign-off
+holdoff-sweep:
+	$(PYTHON) benches/holdoff_sweep.py
+
+# Run the datasheet's benches at the sign-off corners and draw its plots, committed with their generator
+plots: netlist extracted holdoff-sweep
+	$(PYTHON) benches/plots.py
 
 # Run the whole sign-off
 signoff: netlist extracted

@@ -72,6 +72,9 @@ save photon stop_check anode_short anode_long det_short det_long rst_short rst_l
 stop when time > 11n when v(anode_long) < 0.1 when v(rst_long) < 0.3
 tran 20p 20u 0 2n
 
+* Keep the short side's sequence for the datasheet plot
+wrdata aqc_sequence.txt v(photon) v(anode_short) v(det_short) v(rst_short) v(stop_short)
+
 * Check the stop latch sequence
 let early_max = -1
 let first_at = -1
