@@ -9,8 +9,13 @@ Xaqc ANODE RST DET VDD VSS aqc
 Xholdoff DET VHOLD RST VDD VSS holdoff
 Xstop DET ARM STOP VDD VSS stop_latch
 
+* Delay ahead of the line
+* The STOP's rising edge reaches the line late enough that a sampler clock pulse released late
+* by the gate, whose enable landed in its setup window, still finds tap 1 low.
+Xstop_delay STOP STOP_LINE VDD VSS stop_delay
+
 * fine TDC
-Xtdc STOP SCLK TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 TUNE5 TUNE6 TUNE7 TUNE8 TUNE9 TUNE10 TUNE11
+Xtdc STOP_LINE SCLK TUNE0 TUNE1 TUNE2 TUNE3 TUNE4 TUNE5 TUNE6 TUNE7 TUNE8 TUNE9 TUNE10 TUNE11
 + TUNE12 TUNE13 TUNE14 TUNE15 TUNE16 TUNE17 TUNE18 TUNE19 TUNE20 TUNE21 TUNE22 TUNE23
 + TUNE24 TUNE25 TUNE26 TUNE27 TUNE28 TUNE29 TUNE30 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 VDD VSS
 + fine_tdc
@@ -25,6 +30,7 @@ Xlogic CLKF CLKC EN RST_N TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 Q10 Q9 Q8 Q7 Q6 Q5 Q4 Q3
 
 * wire load estimates
 Cwire_stop STOP VSS 5f
+Cwire_stop_line STOP_LINE VSS 3f
 Cwire_arm ARM VSS 10f
 Cwire_det DET VSS 3f
 .ends pixel
