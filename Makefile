@@ -60,6 +60,13 @@ holdoff-sweep:
 plots: netlist extracted holdoff-sweep
 	$(PYTHON) benches/plots.py
 
+# Record the timed model over the whole 20 us window, outside the sign-off. Set DELAYS to a
+# delay include that the model bench wrote to record a corner, instead of the ideal delays.
+DELAYS ?= model/pixel_model_delays.svh
+
+range-record:
+	$(PYTHON) benches/range_record.py --delays $(DELAYS)
+
 # Run the whole sign-off
 signoff: netlist extracted
 	signoff run signoff/suwtof.toml
