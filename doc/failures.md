@@ -113,3 +113,15 @@ On the extracted block the trim bench at tt (`signoff sim signoff/fine_tdc.toml 
 **Extracted fine TDC too slow to simulate.** On Magic's netlist, with its fingers merged, a finelin run took about 450 s against 235 s on the first cut, and the benches came to about 4.4 CPU hours. In a 20-frame cut of the finelin sweep deck at tt (ngspice alone, one thread), 75% of the time points sat at the 50 ps step cap, each took 3.8 Newton iterations, and the load and KLU factorisation of the 7,576 capacitors took as long as the 724 transistors. 4,195 of those capacitors are couplings under 0.05 fF, 48 fF of the block's 5.44 pF. `layout/ground_couplings.py` now moves each coupling under 0.05 fF to ground on both of its nets, so every net keeps its total, and writes each net's capacitance to ground as one capacitor, which leaves 3,381. On the 20-frame cut this gave the same codes and moved the end tap by at most 8.7 ps, for 22% less CPU time. Thresholds of 0.1 and 0.2 fF moved the end tap by 21 and 49 ps, and 0.2 fF moved two transitions by one stop. A 100 ps step cap alone moved the end tap by 36 ps, so the 0.05 fF moves lie within the integration error. The whole finelin bench at tt (run outside signoff with the tt header of `signoff sim`, both runs sharing the machine) went from 557 to 369 s of CPU time. Its codes were equal except that one transition moved one stop later, which took slope_error_pct from 0.559 to 0.424, and dnl_max_lsb stayed 0.1. The trim deck at tt went from 237 to 165 s, with range_pct 46.708 and 46.709 and step_max_pct 3.0646 and 3.0632.
 
 With all three cuts (frames that end after the capture, grounded couplings, frames two periods past the capture edge) the benches come to about 3.2 CPU hours one run at a time: finelin 315 s, pixel 455 s and trim 174 s at tt on commit 67f4280. The limit is 3 hours, so cpu_budget stays open in `signoff/pending`. finelin is three quarters of the time. In a 10-frame cut of its sweep, before the frames were shortened, three quarters of the time points sat at the 50 ps step cap.
+
+## Timed model
+
+**Samplers taken as deciding at the clock edge.** The first aperture sweep of the model bench started its STOP leads 0.25 ns short of the tap 1 delay, and sampler 1 read high in every frame. The samplers decide about 0.3 ns after SCLK crosses half supply at the fine TDC's port (tt), because the spine driver and the StrongARM latch come first. The sweep now sets each frame's lead so that one tap arrives a trial offset from 0.02 to 0.58 ns ahead of the edge, and every sampler's reading bounds the shared offset.
+
+**Aperture sweep too slow.** 26 frames of three clock periods, 100 ps apart in lead, took about 3 minutes of CPU time at tt. Eight frames of the trial offsets above, taken out of order so that every other frame shows the clock to Q of samplers far from their threshold, give the offset within 30 ps in about a minute.
+
+**Stop delay timed on a source.** With the stop delay driven from a source through 500 ohm, the model placed tap 1 about 50 ps early against the transistors at tt, and 7 of 20 stops decoded one code low. Driven by the stop latch, as in the pixel, the stop delay takes 1.634 ns instead of 1.595 ns. The aperture sweep now drives DET and ARM into a stop latch, which drives the stop delay.
+
+**Stop latch re-armed too soon.** In the aperture sweep, ARM came back 0.6 ns after it fell, and the STOP rose again with it. The latch's slave clears only through its weak keeper while ARM is low, which takes longer than that. The sweep now keeps ARM low for 1.5 ns, and the pixel keeps it low for the whole frame-off time.
+
+**Stand-in case of stale samples.** The logic bench's stale-sampler case left ones in the samplers and dropped their edge-0 sample, as a sampler clock stopped through the frame-off time would. Once SCLK stopped while the frame is armed and waiting, that case failed 106 times on main, because only the frame-off flush keeps stale samples out. On the model, samplers run through the frame-off time, so the case now follows a late hit, whose samples the samplers hold from the capture to the frame end, with an early stop in the next frame.
