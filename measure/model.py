@@ -19,7 +19,7 @@ class ModelError(ValueError):
     """Measured data that cannot give a model delay or a code."""
 
 
-def aperture(leads, samples, taps):
+def aperture(leads, samples, taps, tolerance=20e-12):
     """Bounds on the samplers' aperture offset from frames of known STOP lead.
 
     leads[j] is the time from the STOP to the sampler clock edge of frame j, samples[j][k]
@@ -27,6 +27,8 @@ def aperture(leads, samples, taps):
     sampler reads its tap high when the tap arrives before the clock edge plus the offset,
     so every high reading puts the offset above taps[k] - leads[j] and every low reading
     below it. Returns the highest lower and the lowest upper bound over all samplers.
+    The samplers' own offsets differ by a few picoseconds, so the bounds may cross by up
+    to the tolerance.
     """
     leads = np.asarray(leads, dtype=float)
     samples = np.asarray(samples)
@@ -41,7 +43,7 @@ def aperture(leads, samples, taps):
         raise ModelError("the sweep reads every sampler the same way")
     low = margins[samples == 1].max()
     high = margins[samples == 0].min()
-    if low >= high:
+    if low > high + tolerance:
         raise ModelError(f"the samplers disagree: one reads high {low * 1e12:.1f} ps past its tap "
                          f"while another reads low {high * 1e12:.1f} ps past its tap")
     return low, high

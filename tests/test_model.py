@@ -52,6 +52,22 @@ def test_aperture_disagreeing_samplers_fail():
         model.aperture(leads, samples, TAPS)
 
 
+def test_aperture_samplers_a_few_picoseconds_apart():
+    leads = np.array([taps - trial for taps, trial in zip(np.resize(TAPS, 12), np.linspace(0, 0.66e-9, 12))])
+    samples = readings(leads, 0.25e-9)
+    low, high = model.aperture(leads, samples, TAPS)
+
+    # Move the frame that sets the upper bound so that the bounds cross by 5 ps
+    margins = TAPS[np.newaxis, :] - leads[:, np.newaxis]
+    frame = np.argwhere((samples == 0) & (margins == high))[0][0]
+    leads[frame] += high - low + 5e-12
+    crossed = model.aperture(leads, samples, TAPS)
+    print(f"crossed bounds {crossed[0] * 1e12:.1f} and {crossed[1] * 1e12:.1f} ps")
+    assert crossed[0] - crossed[1] == pytest.approx(5e-12, abs=1e-13)
+    with pytest.raises(model.ModelError):
+        model.aperture(leads, samples, TAPS, tolerance=1e-12)
+
+
 def test_aperture_garbled_input_fails():
     with pytest.raises(model.ModelError):
         model.aperture([1e-9, 2e-9], np.zeros((3, 10), dtype=int), TAPS)
