@@ -23,11 +23,12 @@ TAPS = 10
 NO_HIT = (1 << 18) - 1
 
 # Aperture sweep: one sampler clock edge a frame, each frame putting one tap a trial
-# offset ahead of the edge, the trials 80 ps apart. The frames take the trials out of
-# order, so that every other frame reads more ones than the last and shows the clock to Q
-# of samplers far from their threshold.
-APERTURE_TRIALS = np.linspace(0.02e-9, 0.58e-9, 8)
-APERTURE_ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
+# offset ahead of the edge, the trials 110 ps apart. The second frame lets every tap
+# arrive well ahead of the edge, so that the samplers that read low in the first frame
+# show their clock to Q far from their threshold.
+APERTURE_TRIALS = np.linspace(0.03e-9, 0.58e-9, 6)
+APERTURE_ORDER = (0, 3, 1, 4, 2, 5)
+FULL_LEAD = 0.5e-9
 STOP_FALL_AFTER_EDGE = 0.4e-9
 LINE_CLEAR = 2.8e-9
 # The stop latch's slave clears through its weak keeper while ARM is low, so ARM stays
@@ -36,14 +37,18 @@ ARM_LOW = 1.5e-9
 ARM_LEAD = 0.6e-9
 
 # Comparison frames: photons at 16 phases of the clock, and four more around a coarse
-# boundary once the delays are known. A frame ends at the expected first edge, or one
-# edge later for a tap 1 arrival within SPARE_MARGIN of that edge's sampling instant, and
-# the next one starts an edge later: by then tap 1 has cleared, and the rest of the line
-# clears before the next STOP can reach it.
+# boundary once the delays are known. ARM falls one edge after the expected first edge,
+# as it does at the capture, or two edges after it for a tap 1 arrival within
+# SPARE_MARGIN of that edge's sampling instant. ARM must not fall right after the first
+# edge, because at ss_cold the STOP's clear reaches tap 1 about as soon as the sampler
+# clock does. The next frame starts an edge later: by then tap 1 has cleared, and the
+# rest of the line clears before the next STOP can reach it.
 UNIFORM_STOPS = 16
 BOUNDARY_OFFSETS = (-40e-12, -12e-12, 12e-12, 40e-12)
 SPARE_MARGIN = 0.3e-9
 OFF_EDGES = 1
+# DET rises at least this long after ARM, so that the stop latch's master has followed ARM
+ARM_SETUP = 0.3e-9
 
 INCLUDES = [ROOT / "benches/apd.sp"]
 
@@ -246,10 +251,12 @@ def delay_run(header, netlist, folder, vdd):
 def aperture_plan(taps, estimates, latch):
     """CLKF edge, line lead and DET rise of each aperture frame.
 
-    Trial j puts tap 1 + j the trial offset j ahead of its sampler clock edge, and each
-    frame starts once the line has cleared from the last.
+    Trial j puts tap 1 + j the trial offset j ahead of its sampler clock edge, the second
+    frame puts every tap well ahead, and each frame starts once the line has cleared from
+    the last.
     """
-    leads = np.array([taps[index % TAPS] - APERTURE_TRIALS[index] for index in APERTURE_ORDER])
+    leads = [taps[index % TAPS] - APERTURE_TRIALS[index] for index in APERTURE_ORDER]
+    leads = np.array(leads[:1] + [taps[-1] + FULL_LEAD] + leads[1:])
     ahead = estimates["STOP_DELAY_NS"] + latch - estimates["SCLK_NS"]
     edges, index, cleared, armed = [], 1, 0.0, 1e-9
     for lead in leads:
@@ -360,10 +367,10 @@ def stop_times(delays, arrival):
     """Photon times after t = 0: tap 1 arrivals spread evenly over the clock period that
     follows edge 1, and four around the coarse boundary at edge 2.
 
-    A photon must raise DET after ARM rises, so one that would come sooner is moved a
-    period later.
+    A photon must raise DET after ARM has risen, so one that would come sooner is moved
+    a period later.
     """
-    earliest = LOGIC_DELAY + 0.05e-9 - delays["FRONT_END_NS"]
+    earliest = LOGIC_DELAY + ARM_SETUP - delays["FRONT_END_NS"]
     first = 2 * PERIOD - PERIOD + delays["SCLK_NS"] - arrival + 0.05e-9
     photons = [first + index * PERIOD / UNIFORM_STOPS for index in range(UNIFORM_STOPS)]
     boundary = 2 * PERIOD + delays["SCLK_NS"] - arrival
@@ -377,7 +384,7 @@ def comparison_plan(photons, delays, arrival):
     for photon in photons:
         expected = first_edge(photon, delays, arrival)
         close = expected * PERIOD + delays["SCLK_NS"] - (photon + arrival) < SPARE_MARGIN
-        last = expected + 1 if close else expected
+        last = expected + 2 if close else expected + 1
         plan.append({"start": start, "photon": photon, "expected": expected, "last": last})
         start += last + OFF_EDGES
     return plan
