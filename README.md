@@ -33,11 +33,11 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
 | holdoff_long | holdoff.longest_ns | at least 6 ns | 88.9 | 2502 | 8.29 |
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
-| model | model.code_error_lsb | at most 1 LSB | not built | | |
-| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0, in the `.ci/run` of commit 3764961 (no corner bears on it) | | |
+| model | model.code_error_lsb | at most 1 LSB | 1 | 1 | 1 |
+| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model, `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0 (no corner bears on it) | | |
 | flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
 
-The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
+The model row comes from `signoff sim signoff/suwtof.toml model` runs of commit 0e38ef0 at each corner, outside a `.ci/run`, and its delays are listed in `doc/datasheet.md`. The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
@@ -61,8 +61,9 @@ make test     # run the unit tests of the measurement code and the RTL
 | `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
 | `layout/` | the klayout.db script that draws the fine TDC, the finger merge and coupling reduction of its extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
+| `model/` | the timed SystemVerilog model of the whole pixel around pixel_logic and tof_decode, and its ideal delays |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`, written to `build/logic/`) |
-| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew), the APD bench model, the early power deck of pixel_logic |
+| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel, model, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, full range of the model), the APD bench model, the early power deck of pixel_logic |
 | `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode |
 | `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
 | `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -81,6 +82,7 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | |
 | finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
 | pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | `signoff sim signoff/suwtof.toml pixel --corner tt` |
-| logic (1488 frames and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 3.6 s | `signoff sim signoff/suwtof.toml logic`, alone |
+| logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 7.2 s | `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0, while other benches of the project ran |
+| model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | 330 s at tt, 408 s at ss_cold, 298 s at ff_hot | `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, one run at a time, while other benches of the project ran on the machine |
 
-Added up, the benches come to about 3.2 CPU hours (11,600 s) one run at a time, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes.
+Added up, the benches came to about 3.2 CPU hours (11,600 s) one run at a time before the model bench, which adds about 1,040 s and as much again for its planted fault, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes.

@@ -44,6 +44,37 @@ Hold RST_N low at power-up and release it at least three CLKF cycles before the 
 
 The figures are in the results table of `README.md`, each with the run that made it. In the sign-off run of the `.ci/run` of commit 67f4280, on the extracted fine TDC, the pixel bench decodes the photon at 162.25 ns within 0.15, 0.35 and 0.15 LSB at tt, ss_cold and ff_hot, and the pixel draws 1.08 mW at tt with both clocks running, over the 1.0 mW limit (`signoff/pending`).
 
+## Timed model
+
+`model/pixel_model.sv` is a timed SystemVerilog model of the whole pixel for system simulation. It instantiates the RTL of pixel_logic and tof_decode, compiled with the kit's Verilog cell models (`-DFUNCTIONAL -DUNIT_DELAY=`), and puts the analog path around them as delays:
+
+| Delay | Meaning | Ideal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| FRONT_END_NS | photon to DET rising | 0.4 | 0.230 | 0.288 | 0.201 |
+| DET_WIDTH_NS | DET high until the hold-off resets the AQC; a photon meanwhile is lost | 2.0 | 1.562 | 3.017 | 1.023 |
+| LATCH_NS | DET rising to STOP rising, while ARM is high | 0.2 | 0.151 | 0.230 | 0.110 |
+| CLEAR_NS | ARM falling to STOP falling | 0.1 | 0.193 | 0.266 | 0.155 |
+| STOP_DELAY_NS | STOP rising to the line input rising (stop delay) | 0 | 1.632 | 2.071 | 1.375 |
+| STOP_FALL_NS | STOP falling to the line input falling | 0 | 0.155 | 0.239 | 0.120 |
+| tap_ns(1), tap_ns(10) | line input to tap 1 and to tap 10 | 0.2, 2.0 | 0.635, 2.430 | 0.730, 2.526 | 0.597, 2.426 |
+| aperture_ns(k) | how long after its clock edge sampler k takes its tap, the same for every sampler | 0 | 0.286 | 0.431 | 0.253 |
+| SCLK_NS | CLKF rising to SCLK at the fine TDC | 0 | 0.327 | 0.582 | 0.254 |
+| CLK_TO_Q_NS | SCLK at the fine TDC to Q, the slowest sampler well clear of its threshold | 0.3 | 0.439 | 0.668 | 0.344 |
+| ENABLE_NS | how much sooner than the CLKF edge the STOP must rise for the sampler clock gate to pass that edge | 0 | 0 | 0 | 0 |
+
+All delays are in ns. The stop latch sets STOP on DET rising while ARM is high and clears it while ARM is low. Sampler k reads its tap high when the tap's arrival, tap_ns(k) after the line input, comes before its clock edge plus aperture_ns(k). The ideal delays are in `model/pixel_model_delays.svh`. To simulate a corner, compile the model with `PIXEL_MODEL_DELAYS` set to a delay file that the model bench wrote at that corner (`spec/model/CORNER/model/pixel_model_delays.svh` in its run folder).
+
+The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 1, 4 and 3 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low.
+
+### Full range
+
+`make range-record` runs the model alone over the 20 us window: two calibration frames (photons at 12.13 and 12.23 ns) set L, then 1,000 stops from 1.013 ns to 19.979 us, 2 ps apart in clock phase, each decoded through tof_decode. It prints the largest error of the decoded time over every stop, and the DNL and INL of the ten fine codes from the code density of the stops folded into one clock period. Set `DELAYS` to a delay file to record a corner. It is a record outside the sign-off and takes a few minutes of CPU time in Icarus.
+
+| Delays | Largest error (LSB) | DNL (LSB) | INL (LSB) | Run |
+|---|---|---|---|---|
+| ideal (L = 0.620 ns) | 0.595 | 0.000 | 0.000 | `make range-record` on commit 0e38ef0 |
+| tt, from the model bench (L = 1.820 ns) | 0.565 | 0.012 | 0.011 | `make range-record DELAYS=...` on commit 0e38ef0, with the delay file of the tt run above |
+
 ## Changes from the 0.18 um original
 
 The design follows the 0.18 um pixel described in "High precision pixel readout circuit design for GM-APD array" (Infrared and Laser Engineering, 2017), sections 2 and 3: an AQC, a dual-edge 14-bit LFSR on 250 MHz and a ten-stage delay line interpolating on 500 MHz.
