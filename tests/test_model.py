@@ -218,3 +218,30 @@ def test_transistor_code_and_no_hit():
     samples = np.zeros((4, 10), dtype=int)
     samples[0, 0] = 1
     assert bench.transistor_code(samples) == bench.NO_HIT
+
+
+def test_crossings_of_a_deck():
+    output = "t_det = 1e-9\ncrossing det 4.05E-09\ncrossing stop 4.2E-09\n"
+    times = bench.crossings(output, ["det", "stop"], 10e-9)
+    assert times == {"det": 4.05e-9, "stop": 4.2e-9}
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.crossings(output, ["det", "stop", "line"], 10e-9)
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.crossings("crossing det x\n", ["det"], 10e-9)
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.crossings(output, ["det", "stop"], 4.1e-9)
+
+
+def test_aperture_plan_places_each_trial():
+    taps = 0.7e-9 + 0.2e-9 * np.arange(10)
+    estimates = {"STOP_DELAY_NS": 2.0e-9, "SCLK_NS": 0.58e-9}
+    edges, leads, detections = bench.aperture_plan(taps, estimates, 0.23e-9)
+    assert len(edges) == len(bench.APERTURE_TRIALS) + 1
+    assert leads[1] == pytest.approx(taps[-1] + bench.FULL_LEAD)
+    assert leads[0] == pytest.approx(taps[0] - bench.APERTURE_TRIALS[0])
+
+    # Each line rise comes once the last line has cleared, and DET after ARM has been low
+    rises = np.array([bench.edge(index) for index in edges]) - leads
+    for before, after, rise, detection in zip(edges[:-1], edges[1:], rises[1:], detections[1:]):
+        assert rise >= bench.edge(before) + bench.STOP_FALL_AFTER_EDGE + bench.LINE_CLEAR
+        assert detection >= bench.edge(before) + bench.STOP_FALL_AFTER_EDGE + bench.ARM_LOW + bench.ARM_LEAD

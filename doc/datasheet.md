@@ -64,7 +64,7 @@ The figures are in the results table of `README.md`, each with the run that made
 
 All delays are in ns. The stop latch sets STOP on DET rising while ARM is high and clears it while ARM is low. Sampler k reads its tap high when the tap's arrival, tap_ns(k) after the line input, comes before its clock edge plus aperture_ns(k). The ideal delays are in `model/pixel_model_delays.svh`. To simulate a corner, compile the model with `PIXEL_MODEL_DELAYS` set to a delay file that the model bench wrote at that corner (`spec/model/CORNER/model/pixel_model_delays.svh` in its run folder).
 
-The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 1, 4 and 3 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low.
+The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 1, 4 and 3 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low. The model's logic has no delays, so ARM rises exactly at t = 0, while the transistor stop latch needs ARM some time before DET: at ss_cold a DET 0.08 ns after ARM gave no STOP, and the model counts such a photon.
 
 ### Full range
 

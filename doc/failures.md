@@ -118,10 +118,14 @@ With all three cuts (frames that end after the capture, grounded couplings, fram
 
 **Samplers taken as deciding at the clock edge.** The first aperture sweep of the model bench started its STOP leads 0.25 ns short of the tap 1 delay, and sampler 1 read high in every frame. The samplers decide about 0.3 ns after SCLK crosses half supply at the fine TDC's port (tt), because the spine driver and the StrongARM latch come first. The sweep now sets each frame's lead so that one tap arrives a trial offset from 0.02 to 0.58 ns ahead of the edge, and every sampler's reading bounds the shared offset.
 
-**Aperture sweep too slow.** 26 frames of three clock periods, 100 ps apart in lead, took about 3 minutes of CPU time at tt. Eight frames of the trial offsets above, taken out of order so that every other frame shows the clock to Q of samplers far from their threshold, give the offset within 30 ps in about a minute.
+**Aperture sweep too slow.** 26 frames of three clock periods, 100 ps apart in lead, took about 3 minutes of CPU time at tt. Six frames of trial offsets 110 ps apart give the offset within 20 to 60 ps, and a seventh frame, which puts every tap well ahead of its edge, shows the clock to Q of samplers far from their threshold. With the trials alone, taken out of order, too few samplers switched clear of their threshold at ss_cold.
 
 **Stop delay timed on a source.** With the stop delay driven from a source through 500 ohm, the model placed tap 1 about 50 ps early against the transistors at tt, and 7 of 20 stops decoded one code low. Driven by the stop latch, as in the pixel, the stop delay takes 1.634 ns instead of 1.595 ns. The aperture sweep now drives DET and ARM into a stop latch, which drives the stop delay.
 
 **Stop latch re-armed too soon.** In the aperture sweep, ARM came back 0.6 ns after it fell, and the STOP rose again with it. The latch's slave clears only through its weak keeper while ARM is low, which takes longer than that. The sweep now keeps ARM low for 1.5 ns, and the pixel keeps it low for the whole frame-off time.
 
 **Stand-in case of stale samples.** The logic bench's stale-sampler case left ones in the samplers and dropped their edge-0 sample, as a sampler clock stopped through the frame-off time would. Once SCLK stopped while the frame is armed and waiting, that case failed 106 times on main, because only the frame-off flush keeps stale samples out. On the model, samplers run through the frame-off time, so the case now follows a late hit, whose samples the samplers hold from the capture to the frame end, with an early stop in the next frame.
+
+**STOP cleared right after the first edge.** At ss_cold, with ARM falling 0.3 ns after the expected first edge, 4 of 20 transistor frames gave no hit. The STOP's clear reached tap 1 about 1.0 ns after the CLKF edge, as soon as the sampler clock (0.58 ns) and the aperture offset (0.43 ns) did, so the first edge's sample missed tap 1. pixel_logic drops ARM only at the capture, one edge later, and the bench now does the same.
+
+**DET just after ARM.** At ss_cold a photon whose DET rose 0.08 ns after ARM crossed half supply gave no STOP on the transistors, because the stop latch's master had not yet followed ARM, while the model, which takes ARM as rising exactly at t = 0, counted it. The bench keeps DET at least 0.3 ns after ARM.
