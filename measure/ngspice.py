@@ -114,8 +114,12 @@ def tagged(text, tag):
     return rows
 
 
-def read_table(path, columns):
-    """Read wrdata output: a time column and one value column per vector."""
+def read_table(path, columns, repeats=False):
+    """Read wrdata output: a time column and one value column per vector.
+
+    With repeats, a point at the time of the one before it (a breakpoint of a run that was
+    not linearized) replaces that point.
+    """
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"missing data file {path}")
@@ -125,6 +129,9 @@ def read_table(path, columns):
         raise SimulationError(f"garbled data file {path}") from error
     if data.shape[0] < 2 or data.shape[1] != 2 * columns:
         raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape[1]} in {data.shape[0]} rows")
+    if repeats:
+        keep = np.append(data[1:, 0] != data[:-1, 0], True)
+        data = data[keep]
     time = data[:, 0]
     if not np.all(np.diff(time) > 0):
         raise SimulationError(f"{path}: time is not increasing")

@@ -19,12 +19,17 @@ def tune_sources(code, vdd="{vdd}"):
     return "\n".join(lines)
 
 
-def fine_tdc_body(code, stop_source, sclk_source):
-    """fine_tdc with its sources and the pixel's load on Q."""
+def fine_tdc_body(code, stop_source, sclk_source, delayed=False, sclk_resistor=True):
+    """fine_tdc with its sources and the pixel's load on Q.
+
+    With delayed, the STOP reaches the line through stop_delay, as in the pixel. Without
+    sclk_resistor, sclk_source must drive the node sclk itself.
+    """
     tunes = " ".join(f"tune{index}" for index in range(UNITS))
     outputs = " ".join(f"q{k}" for k in range(1, STAGES + 1))
     loads = "\n".join(f"CQ{k} q{k} 0 2f\nCW{k} q{k} 0 3f" for k in range(1, STAGES + 1))
-    return "\n".join([
+    line_input = "stop_line" if delayed else "stop"
+    lines = [
         "VDD vdd 0 {vdd}",
         "VHALF half 0 {vdd/2}",
         ".csparam vdd_value = {vdd}",
@@ -32,15 +37,24 @@ def fine_tdc_body(code, stop_source, sclk_source):
         stop_source,
         "RSTOP stop_src stop 500",
         sclk_source,
-        "RSCLK sclk_src sclk 500",
+    ]
+    if sclk_resistor:
+        lines.append("RSCLK sclk_src sclk 500")
+    if delayed:
+        lines += ["", "* Delay ahead of the line, with the pixel's wire loads",
+                  "XDELAY stop stop_line vdd 0 stop_delay",
+                  "CSTOP_WIRE stop 0 5f",
+                  "CLINE_WIRE stop_line 0 3f"]
+    lines += [
         "",
         tune_sources(code),
         "",
-        f"XDUT stop sclk {tunes} {outputs} vdd 0 fine_tdc",
+        f"XDUT {line_input} sclk {tunes} {outputs} vdd 0 fine_tdc",
         "",
         "* Pixel load on Q, a flip-flop D input and its wire",
         loads,
-    ])
+    ]
+    return "\n".join(lines)
 
 
 def search_control(target, stop_length):
@@ -109,17 +123,18 @@ end
 """
 
 
-def search(header, netlist, folder, target=2.0e-9, stop_length="9n"):
+def search(header, netlist, folder, target=2.0e-9, stop_length="9n", delayed=False):
     """Return (code, line delay, latency) nearest the target line delay.
 
     The line delay is ten stages, from the tap 1 to tap 10 crossings scaled by 10/9.
-    The latency runs from STOP to the tap 1 crossing, both at half supply.
-    The samplers are idle (SCLK held low) during the search.
+    The latency runs from STOP to the tap 1 crossing, both at half supply, through
+    stop_delay when delayed. The samplers are idle (SCLK held low) during the search.
     """
     body = fine_tdc_body(
         0,
         "VSTOP stop_src 0 PWL(0 0 0.3n 0 0.35n {vdd})",
         "VSCLK sclk_src 0 0",
+        delayed=delayed,
     )
     text = ngspice.deck(
         "suwtof fine TDC trim search",

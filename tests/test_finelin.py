@@ -17,10 +17,16 @@ finelin = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(finelin)
 
 VDD = 1.8
+# STOP to tap 1 through stop_delay, near its value at tt
+LATENCY = 2.2e-9
 
 
-def ideal_table(stage=200e-12, latency=0.5e-9, stale_frame=None, busy_frame=None):
-    """Sampler outputs and idle taps of an ideal line, on a 50 ps grid."""
+def ideal_table(stage=200e-12, latency=LATENCY, stale_frame=None, busy_frame=None):
+    """Sampler outputs and idle taps of an ideal line, on a 50 ps grid.
+
+    The samplers take the line at every edge from 1 to the capture edge, hold to the next
+    frame, and flush to zero at its edge 0.
+    """
     plan = finelin.schedule(latency)
     time = np.arange(0, plan.end + 1e-9, 50e-12)
     values = np.full((time.size, 12), VDD)
@@ -28,10 +34,9 @@ def ideal_table(stage=200e-12, latency=0.5e-9, stale_frame=None, busy_frame=None
     ends = list(plan.starts[1:]) + [plan.end]
     for frame, (start, stop, last) in enumerate(zip(plan.starts, plan.stops, plan.edges)):
         crossings = stop + latency + stage * np.arange(10)
-        # SCLK stops after the last edge that can catch the STOP, and the samplers hold to the frame end
-        for edge in range(1, last + 1):
+        for edge in range(1, last + 2):
             instant = start + edge * finelin.PERIOD
-            end = instant + finelin.PERIOD if edge < last else ends[frame]
+            end = instant + finelin.PERIOD if edge <= last else ends[frame]
             held = (time >= instant) & (time < end)
             values[held, :10] = np.where(crossings < instant, VDD, 0)
         if frame == stale_frame:
@@ -83,71 +88,129 @@ def test_missing_environment_fails(monkeypatch):
         finelin.environment()
 
 
-def pwl_rises(source, vdd=1.8):
-    """Times at which a PWL source starts a rise from 0 to {vdd}."""
+def pwl_points(source):
+    """(time, level) pairs of a PWL source line."""
     values = source[source.index("PWL(") + 4:source.rindex(")")].split()
-    pairs = list(zip(values[0::2], values[1::2]))
-    return [float(pairs[k][0]) for k in range(len(pairs) - 1) if pairs[k][1] == "0" and pairs[k + 1][1] == "{vdd}"]
+    return list(zip([float(value) for value in values[0::2]], values[1::2]))
 
 
-def test_sclk_runs_the_edges_up_to_the_capture_of_every_frame():
-    print("sclk: frame start, then each edge up to the one that catches the STOP")
-    latency = 0.5e-9
-    plan = finelin.schedule(latency)
-    rises = np.array(pwl_rises(finelin.sclk_source(plan)))
-    # Frame 0: the STOP reaches tap 1 at 1.9 ns, so edges 0, 2 and 4 ns, and the frame ends at 8 ns
-    assert rises[:3] == pytest.approx(finelin.ORIGIN + np.array([0, 2e-9, 4e-9]))
-    assert rises[3] == pytest.approx(finelin.ORIGIN + 8e-9)
-    # The last frame: tap 1 at 4.3 ns, so the edge at 6 ns is kept
-    assert rises[-4:] == pytest.approx(plan.starts[-1] + np.array([0, 2e-9, 4e-9, 6e-9]))
-    assert rises.size == sum(plan.edges + 1)
+def pwl_rises(source):
+    """Times at which a PWL source starts a rise from 0 to {vdd}."""
+    pairs = pwl_points(source)
+    return [pairs[k][0] for k in range(len(pairs) - 1) if pairs[k][1] == "0" and pairs[k + 1][1] == "{vdd}"]
 
 
-@pytest.mark.parametrize("frame, edge", [(0, 2), (89, 2), (91, 3), (120, 3)])
-def test_capture_edge_is_the_first_a_guard_after_the_arrival(frame, edge):
-    print("capture edge of frame", frame)
-    # Tap 1 is reached at 1.9 ns + 20 ps a frame; 0.3 ns later than that, edge 2 ends at 4 ns
-    assert finelin.schedule(0.5e-9).edges[frame] == edge
+def pwl_falls(source):
+    """Times at which a PWL source starts a fall from {vdd} to 0."""
+    pairs = pwl_points(source)
+    return [pairs[k][0] for k in range(len(pairs) - 1) if pairs[k][1] == "{vdd}" and pairs[k + 1][1] == "0"]
 
 
-def test_a_stop_beyond_the_read_edges_fails():
-    print("capture edge: latency too long for four edges")
+def level_at(rises, falls, instant):
+    """Logic level of a signal from its rise and fall times, low at the start."""
+    events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    level = 0
+    for time, value in events:
+        if time + finelin.EDGE_TIME / 2 <= instant:
+            level = value
+    return level
+
+
+def gated_edges(plan, setup=0.3e-9):
+    """CLKF edges that the gate passes: the enable !EN_q | (STOP & ARM) high a setup time ahead."""
+    sources = {line.split()[0]: line for line in finelin.gate_sources(plan).splitlines() if "PWL(" in line}
+    sources["VSTOP"] = finelin.stop_source(plan)
+    signals = {name: (pwl_rises(line), pwl_falls(line)) for name, line in sources.items()}
+    passed = []
+    for index in range(int(plan.end / finelin.PERIOD)):
+        edge = finelin.ORIGIN % finelin.PERIOD + index * finelin.PERIOD
+        enable_q, arm, stop = (level_at(*signals[name], edge - setup) for name in ("VENQ", "VARM", "VSTOP"))
+        if not enable_q or (stop and arm):
+            passed.append(edge)
+    return np.array(passed)
+
+
+def test_sampler_clock_runs_off_frame_and_from_the_stop_to_the_capture():
+    print("sclk: edge 0 of each frame, then the edges from the STOP to the capture edge")
+    plan = finelin.schedule(LATENCY)
+    passed = gated_edges(plan)
+    for frame, (start, stop, last) in enumerate(zip(plan.starts, plan.stops, plan.edges)):
+        inside = passed[(passed >= start - 1e-12) & (passed < start + (last + 3) * finelin.PERIOD - 1e-12)]
+        first = int(np.ceil((stop - start + finelin.EDGE_TIME / 2 + 0.3e-9) / finelin.PERIOD))
+        expected = start + finelin.PERIOD * np.array([0] + list(range(first, last + 2)))
+        assert inside == pytest.approx(expected), f"frame {frame}"
+
+
+def test_frame_zero_has_a_known_schedule():
+    print("frame 0: STOP 1.7 ns after edge 0, tap 1 at 3.9 ns, read to edge 3, 12 ns long")
+    plan = finelin.schedule(LATENCY)
+    assert plan.offset == pytest.approx(1.7e-9)
+    assert plan.edges[0] == 3
+    assert plan.starts[1] - plan.starts[0] == pytest.approx(12e-9)
+    # ARM and the STOP fall after edge 4, EN_q after edge 5, and edge 6 opens frame 1
+    assert plan.falls[0] - plan.starts[0] == pytest.approx(8e-9 + finelin.LAUNCH + finelin.STOP_AFTER_ARM)
+    assert plan.ends[0] - plan.starts[0] == pytest.approx(10e-9 + finelin.LAUNCH)
+
+
+@pytest.mark.parametrize("frame, edge", [(0, 3), (90, 3), (91, 4), (120, 4)])
+def test_last_read_edge_is_the_first_a_guard_after_the_arrival(frame, edge):
+    print("last read edge of frame", frame)
+    # Tap 1 is reached at 3.9 ns + 20 ps a frame; 0.3 ns later than that, edge 3 ends at 6 ns
+    assert finelin.schedule(LATENCY).edges[frame] == edge
+
+
+@pytest.mark.parametrize("latency", [0.0, -1e-9, float("nan")])
+def test_a_latency_that_is_not_positive_fails(latency):
+    print("schedule: refuses latency", latency)
     with pytest.raises(ValueError):
-        finelin.schedule(4e-9)
+        finelin.schedule(latency)
 
 
-def test_sclk_edges_fall_on_the_clock_grid():
-    print("sclk: every edge a whole number of periods from the origin")
-    periods = (np.array(finelin.clock_edges(finelin.schedule(0.6e-9))) - finelin.ORIGIN) / finelin.PERIOD
+def test_clkf_edges_fall_on_the_frame_grid():
+    print("clkf: edge 0 of every frame on a CLKF edge")
+    plan = finelin.schedule(1.9e-9)
+    clock = next(line for line in finelin.gate_sources(plan).splitlines() if line.startswith("VCLKF"))
+    words = clock[clock.index("PULSE(") + 6:clock.rindex(")")].split()
+    first, period = float(words[2]), float(words[-1])
+    assert period == pytest.approx(finelin.PERIOD)
+    periods = (plan.starts - first) / period
     assert np.allclose(periods, np.round(periods))
 
 
-@pytest.mark.parametrize("latency", [0.3e-9, 0.6e-9, 0.9e-9])
-def test_each_frame_ends_two_periods_after_its_capture_edge(latency):
-    print("frames: 8 ns after a capture at edge 2, 10 ns after edge 3, latency", latency)
+def test_gate_sources_go_through_a_source_impedance():
+    print("gate sources: CLKF, EN_q and ARM each drive through a resistor")
+    text = finelin.gate_sources(finelin.schedule(LATENCY))
+    for source, node in [("clkf_src", "clkf"), ("enq_src", "enq"), ("arm_src", "arm")]:
+        assert any(line.split()[1:3] == [source, node] and line.startswith("R") for line in text.splitlines())
+    assert "sky130_fd_sc_hd__dlclkp_2" in text and "sky130_fd_sc_hd__a21bo_1" in text
+
+
+@pytest.mark.parametrize("latency", [1.5e-9, 2.2e-9, 3.1e-9])
+def test_each_frame_ends_three_periods_after_its_last_read_edge(latency):
+    print("frames: capture one edge after the last read edge, end one later, next frame one after that", latency)
     plan = finelin.schedule(latency)
     lengths = np.diff(list(plan.starts) + [plan.end])
-    assert lengths == pytest.approx((plan.edges + 2) * finelin.PERIOD)
-    assert set(np.round(lengths * 1e9).astype(int)) <= {6, 8, 10}
+    assert lengths == pytest.approx((plan.edges + 3) * finelin.PERIOD)
     # The STOP sits at the same place against the clock as with frames of equal length
     relative = plan.stops - plan.starts
     assert np.diff(relative) == pytest.approx(np.full(finelin.STOPS - 1, finelin.STOP_STEP))
+    assert relative[0] >= finelin.EARLIEST_STOP
 
 
-@pytest.mark.parametrize("latency", [0.3e-9, 0.6e-9, 0.9e-9])
+@pytest.mark.parametrize("latency", [1.5e-9, 2.2e-9, 3.1e-9])
 def test_stop_stays_high_past_its_capture_and_falls_in_time_to_clear(latency):
     print("stop: fall after the capture edge and before the next frame, latency", latency)
     plan = finelin.schedule(latency)
-    capture = plan.starts + plan.edges * finelin.PERIOD
+    capture = plan.starts + (plan.edges + 1) * finelin.PERIOD
     # The STOP is high when it reaches tap 1, and its fall leaves the line only after the capture edge
     assert np.all(plan.falls > plan.stops + latency)
     assert np.all(plan.falls >= capture + 0.2e-9)
-    # At least 3.6 ns before the next frame: the line clears within 3.6 ns of the STOP fall
+    # At least 3.4 ns before the next frame: the line clears within 3.4 ns of the STOP fall
     nexts = np.array(list(plan.starts[1:]) + [plan.end])
-    assert np.min(nexts - plan.falls) >= 3.6e-9 - 1e-15
+    assert np.min(nexts - plan.falls) >= 3.4e-9 - 1e-15
 
 
-def table_with_clears(clears, latency=0.5e-9):
+def table_with_clears(clears, latency=LATENCY):
     """Ideal table whose tap 11 falls with each STOP and rises a given time after the STOP falls."""
     plan, time, values = ideal_table(latency=latency)
     for frame, fall in enumerate(plan.falls):

@@ -89,3 +89,21 @@ def test_run_fails_on_a_bad_exit(tmp_path):
     text = ngspice.deck("quit", [], "V1 a 0 1\nR1 a 0 1k", "op\nquit 3")
     with pytest.raises(SimulationError):
         ngspice.run(text, tmp_path, "quit", minutes=1)
+
+
+def test_read_table_keeps_the_last_point_of_a_repeated_time():
+    print("read_table: a breakpoint written twice")
+    time, values = ngspice.read_table(CASES / "wrdata_repeated_time.txt", 2, repeats=True)
+    assert list(time) == [0.0, 1e-9, 2e-9]
+    assert np.allclose(values[:, 0], [0.1, 1.3, 1.7])
+    assert np.allclose(values[:, 1], [1.7, 1.0, 0.05])
+
+
+@pytest.mark.parametrize("name, repeats", [
+    ("wrdata_repeated_time.txt", False),
+    ("wrdata_time_backwards.txt", True),
+])
+def test_read_table_refuses_time_that_does_not_rise(name, repeats):
+    print("read_table: refuses", name, "with repeats" if repeats else "without repeats")
+    with pytest.raises(SimulationError):
+        ngspice.read_table(CASES / name, 2 if "repeated" in name else 1, repeats=repeats)
