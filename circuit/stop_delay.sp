@@ -3,8 +3,11 @@
 
 * Slow falling edge into n1
 * The long pull-down and the gate capacitor set the delay. Sized at ff_hot, where the 1 ns high
-* phase of the sampler clock stays while every gate is fastest: the two slow stages give 1.34 ns
-* there against 0.97 ns needed, and 1.99 ns at ss_cold against 0.87 ns.
+* phase of the sampler clock stays while every gate is fastest. A pulse that the clock gate
+* releases late, at the end of the high phase, must still find tap 1 low, so the delay covers
+* the enable gate, the setup window, the high phase, the CLKF buffer and gate with their loads,
+* and the sampler clock spine, less the STOP to tap 1 time. The two slow stages give 1.34 ns at
+* ff_hot against 1.11 ns needed, and 2.00 ns at ss_cold against 1.24 ns.
 Xs1_p n1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, resets n1 as the STOP falls
 Xs1_n n1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, half the delay
 Xc1 VSS n1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate capacitor, about 17 fF in inversion
