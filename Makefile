@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew clean
+.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew sclk-gate clean
 
 all: netlist
 
@@ -51,6 +51,12 @@ crossings:
 # Record the whole pixel at ff_hot with CLKC 150 ps early and late, outside the sign-off
 clkc-skew: netlist
 	$(PYTHON) benches/clkc_skew.py
+
+# Record the sampler clock gate at ss_cold with the STOP stepped through its setup window, outside the sign-off
+sclk-gate: extracted
+	mkdir -p build/sclk_gate
+	signoff sim benches/sclk_gate.toml sclk_gate --corner ss_cold --samples 0 > build/sclk_gate/run.txt 2>&1; \
+	status=$$?; cat build/sclk_gate/run.txt; exit $$status
 
 # Run the whole sign-off
 signoff: netlist extracted
