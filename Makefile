@@ -58,7 +58,7 @@ sclk-gate: extracted
 	signoff sim benches/sclk_gate.toml sclk_gate --corner ss_cold --samples 0 > build/sclk_gate/run.txt 2>&1; \
 	status=$$?; cat build/sclk_gate/run.txt; \
 	cp build/signoff/suwtof-sclk-gate.sim.sclk_gate/spec/sclk_gate/ss_cold/command.log build/sclk_gate/command.log \
-	&& grep '^|' build/sclk_gate/command.log > build/sclk_gate/table.md && cat build/sclk_gate/table.md; \
+	&& grep '^|' build/sclk_gate/command.log > build/sclk_gate/table.md && cat build/sclk_gate/table.md || status=1; \
 	exit $$status
 
 # Run the whole sign-off
