@@ -17,8 +17,14 @@ PERIOD = 2e-9
 ORIGIN = 5e-9
 STOPS = 121
 STOP_STEP = 20e-12
-# A STOP that reaches tap 1 less than this before a clock edge may be caught only by the next edge
-CAPTURE_GUARD = 0.3e-9
+# A STOP that reaches tap 1 less than this before the samplers are clocked may be caught only
+# by the next edge
+CAPTURE_GUARD = 0.2e-9
+# The first coarse boundary falls this far into the sweep, so that it holds a whole coarse step
+BOUNDARY_INTO_SWEEP = 0.3e-9
+# The trim search sends one CLKF pulse through the gate at this time, after the line has run,
+# to find when the samplers are clocked
+CLOCK_PROBE = 8e-9
 # EN_q, ARM and the STOP's fall follow CLKF edges by a flip-flop's clock to Q and a gate or two
 LAUNCH = 0.4e-9
 ARM_AFTER_ENABLE = 0.1e-9
@@ -57,28 +63,31 @@ def environment():
     return header, netlist, folder, vdd
 
 
-def schedule(latency, relative=None):
+def schedule(latency, clock, relative=None):
     """Start, STOP time, last read edge, STOP fall and EN_q fall of every frame.
 
-    latency runs from the STOP to tap 1 through stop_delay. The STOP moves 20 ps later in
-    each frame, from where the first coarse boundary falls about 0.3 ns into the sweep, since
-    the samplers decide about 0.2 ns after the clock source edge. The last read edge is the
-    first at least CAPTURE_GUARD after the STOP reaches tap 1, so the edge before it is read
-    too. ARM falls after the edge that follows it, where the pixel captures, and the STOP
-    with it. EN_q falls END_PERIODS later and rises OFF_PERIODS after that, at edge 0 of the
-    next frame. Other STOP times after edge 0 can be given in relative.
+    latency runs from the STOP to tap 1 through stop_delay, and clock from a CLKF source edge
+    to the sampler clock at the spine. The STOP moves 20 ps later in each frame, from where
+    the first coarse boundary falls BOUNDARY_INTO_SWEEP into the sweep. The last read edge is
+    the first whose sampler clock comes at least CAPTURE_GUARD after the STOP reaches tap 1,
+    so the edge before it is read too. ARM falls after the edge that follows it, where the
+    pixel captures, and the STOP with it. EN_q falls END_PERIODS later and rises OFF_PERIODS
+    after that, at edge 0 of the next frame. Other STOP times after edge 0 can be given in
+    relative.
     """
+    if not clock > 0:
+        raise ValueError(f"CLKF to sampler clock delay {clock} s is not positive")
     if not latency > 0:
         raise ValueError(f"STOP to tap 1 latency {latency} s is not positive")
     if relative is None:
-        offset = (PERIOD - latency - 0.1e-9) % PERIOD
+        offset = (clock - BOUNDARY_INTO_SWEEP - latency) % PERIOD
         if offset < EARLIEST_STOP:
             offset += PERIOD
         relative = offset + STOP_STEP * np.arange(STOPS)
     relative = np.asarray(relative, dtype=float)
     if relative.ndim != 1 or relative.size < 1 or np.min(relative) < EARLIEST_STOP:
         raise ValueError(f"every STOP must come at least {EARLIEST_STOP * 1e9:.1f} ns after edge 0")
-    edges = np.ceil((relative + latency + CAPTURE_GUARD) / PERIOD - 1e-9).astype(int)
+    edges = np.ceil((relative + latency + CAPTURE_GUARD - clock) / PERIOD - 1e-9).astype(int)
     if np.any(edges < 1):
         raise ValueError("a STOP reaches tap 1 before the first counted edge")
     lengths = (edges + CAPTURE_PERIODS + END_PERIODS + OFF_PERIODS) * PERIOD
@@ -131,15 +140,26 @@ def gate_sources(plan):
     """
     first = ORIGIN % PERIOD or PERIOD
     high = PERIOD / 2 - EDGE_TIME
+    clock = f"VCLKF clkf_src 0 PULSE(0 {{vdd}} {first:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {high:.4e} {PERIOD:.4e})"
+    return gate_path(clock, pwl("VENQ", "enq_src", enable_transitions(plan)), pwl("VARM", "arm_src", arm_transitions(plan)))
+
+
+def probe_sources():
+    """The gate path with one CLKF pulse at CLOCK_PROBE and EN_q low, for the trim search."""
+    clock = pwl("VCLKF", "clkf_src", [(CLOCK_PROBE, True), (CLOCK_PROBE + PERIOD / 2 - EDGE_TIME, False)])
+    return gate_path(clock, "VENQ enq_src 0 0", "VARM arm_src 0 0")
+
+
+def gate_path(clock, enable, arm):
     return "\n".join([
         "* CLKF from the clock generator",
-        f"VCLKF clkf_src 0 PULSE(0 {{vdd}} {first:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {high:.4e} {PERIOD:.4e})",
+        clock,
         f"RCLKF clkf_src clkf {CLOCK_RESISTANCE}",
         "",
         "* EN_q and ARM from pixel_logic's flip-flops",
-        pwl("VENQ", "enq_src", enable_transitions(plan)),
+        enable,
         f"RENQ enq_src enq {LOGIC_RESISTANCE}",
-        pwl("VARM", "arm_src", arm_transitions(plan)),
+        arm,
         f"RARM arm_src arm {LOGIC_RESISTANCE}",
         "",
         "* Sampler clock gate of pixel_logic",
@@ -224,11 +244,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Trim search
-    code, line, latency = trim.search(header, netlist, folder / "search", stop_length="11n", delayed=True)
-    ngspice.log(f"finelin: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps")
+    (code, line, latency), output = trim.search_run(header, netlist, folder / "search", stop_length="11n",
+                                                    delayed=True, sclk_source=probe_sources())
+    clock = trim.spine_rise(output) - CLOCK_PROBE
+    ngspice.log(f"finelin: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps, "
+                f"sampler clock {clock * 1e12:.1f} ps")
 
     # Sweep and decode
-    plan = schedule(latency)
+    plan = schedule(latency, clock)
     time, values = sweep(header, netlist, folder, code, plan)
     codes = decode_frames(time, values, vdd, plan)
     clears = clear_times(time, values, plan, vdd)
@@ -245,6 +268,7 @@ def main():
         ("trim_code", code),
         ("line_delay_ns", line * 1e9),
         ("stop_latency_ns", latency * 1e9),
+        ("sampler_clock_ns", clock * 1e9),
         ("stage_delay_ps", line / 10 * 1e12),
         ("slope_full_error_pct", full),
         ("slope_coarse_error_pct", coarse),

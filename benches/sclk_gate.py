@@ -48,11 +48,11 @@ def gate_deck_body(plan):
     ])
 
 
-def locate(header, netlist, folder, latency, vdd):
+def locate(header, netlist, folder, latency, clock, vdd):
     """STOP time after edge 0 at which the gate moves the first pulse from edge 1 to edge 2."""
     first, last = SEARCH_RANGE
     relative = EDGE * PERIOD + np.arange(first, last + SEARCH_STEP / 2, SEARCH_STEP)
-    plan = finelin.schedule(latency, relative)
+    plan = finelin.schedule(latency, clock, relative)
     control = f"""save v(stop) v(sclk)
 tran 10p {plan.end:.6e} 0 {SEARCH_STEP_CAP:.4e}
 wrdata gate_search.txt v(stop) v(sclk)
@@ -115,16 +115,19 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Find the trim code and the STOP to tap 1 latency
-    code, line, latency = trim.search(header, netlist, folder / "search", stop_length="11n", delayed=True)
-    ngspice.log(f"sclk-gate: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps")
+    (code, line, latency), output = trim.search_run(header, netlist, folder / "search", stop_length="11n",
+                                                    delayed=True, sclk_source=finelin.probe_sources())
+    clock = trim.spine_rise(output) - finelin.CLOCK_PROBE
+    ngspice.log(f"sclk-gate: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps, "
+                f"sampler clock {clock * 1e12:.1f} ps")
 
     # Find the gate's decision on the gate alone
-    decision = locate(header, netlist, folder / "locate", latency, vdd)
+    decision = locate(header, netlist, folder / "locate", latency, clock, vdd)
     ngspice.log(f"sclk-gate: the gate decides at {(decision - EDGE * PERIOD) * 1e12:.1f} ps from CLKF edge {EDGE}")
 
     # Step the STOP through it on the fine TDC
     relative = np.round(decision / STEP) * STEP + STEP * np.arange(-HALF_STEPS, HALF_STEPS + 1)
-    plan = finelin.schedule(latency, relative)
+    plan = finelin.schedule(latency, clock, relative)
     body = trim.fine_tdc_body(code, finelin.stop_source(plan), finelin.gate_sources(plan),
                               delayed=True, sclk_resistor=False)
     text = ngspice.deck("suwtof sampler clock gate record", [header, netlist], body + "\n\n.options klu",

@@ -57,9 +57,20 @@ def fine_tdc_body(code, stop_source, sclk_source, delayed=False, sclk_resistor=T
     return "\n".join(lines)
 
 
-def search_control(target, stop_length):
-    """Bisection on the code in one ngspice session, printing every evaluation."""
-    return f"""save v(stop) v(xdut.tap1) v(xdut.tap{STAGES}) v(half)
+def search_control(target, stop_length, clock_probe=False):
+    """Bisection on the code in one ngspice session, printing every evaluation.
+
+    With clock_probe, the first evaluation also prints when the sampler clock spine rises.
+    """
+    probe = ""
+    if clock_probe:
+        probe = """  if evaluations = 0
+    let spine_rise = -1
+    meas tran spine_rise when v(xdut.spine)=v(half) rise=1
+    echo "clock $&spine_rise"
+  end
+"""
+    return f"""save v(stop) v(xdut.tap1) v(xdut.tap{STAGES}) v(half){" v(xdut.spine)" if clock_probe else ""}
 let target = {target}
 let low = 0
 let high = {CODES - 1}
@@ -89,7 +100,7 @@ while evaluations < 12
     echo "trim: no crossing at code $&next"
     quit 1
   end
-  let line = (last - first) * {STAGES} / {STAGES - 1}
+{probe}  let line = (last - first) * {STAGES} / {STAGES - 1}
   let latency = first - start
   echo "evaluation $&next $&line $&latency"
   let evaluations = evaluations + 1
@@ -130,21 +141,39 @@ def search(header, netlist, folder, target=2.0e-9, stop_length="9n", delayed=Fal
     The latency runs from STOP to the tap 1 crossing, both at half supply, through
     stop_delay when delayed. The samplers are idle (SCLK held low) during the search.
     """
+    return search_run(header, netlist, folder, target, stop_length, delayed)[0]
+
+
+def search_run(header, netlist, folder, target=2.0e-9, stop_length="9n", delayed=False, sclk_source=None):
+    """The search's choice and the ngspice output.
+
+    An sclk_source drives the node sclk itself, and the first evaluation then prints the
+    time at which the sampler clock spine first rises.
+    """
     body = fine_tdc_body(
         0,
         "VSTOP stop_src 0 PWL(0 0 0.3n 0 0.35n {vdd})",
-        "VSCLK sclk_src 0 0",
+        sclk_source or "VSCLK sclk_src 0 0",
         delayed=delayed,
+        sclk_resistor=sclk_source is None,
     )
     text = ngspice.deck(
         "suwtof fine TDC trim search",
         [header, netlist],
         body + "\n\n.options klu",
-        search_control(target, stop_length),
+        search_control(target, stop_length, clock_probe=sclk_source is not None),
     )
     ngspice.log(f"trim: searching for a {target * 1e9:.3f} ns line")
     output = ngspice.run(text, folder, "trim_search")
-    return choose(ngspice.tagged(output, "evaluation"), target)
+    return choose(ngspice.tagged(output, "evaluation"), target), output
+
+
+def spine_rise(output):
+    """Time of the first sampler clock spine rise printed by a search with a clock probe."""
+    rows = ngspice.tagged(output, "clock")
+    if len(rows) != 1 or len(rows[0]) != 1 or not rows[0][0] > 0:
+        raise ngspice.SimulationError(f"no sampler clock rise in the search: {rows}")
+    return rows[0][0]
 
 
 def choose(rows, target):

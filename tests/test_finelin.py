@@ -17,17 +17,18 @@ finelin = importlib.util.module_from_spec(specification)
 specification.loader.exec_module(finelin)
 
 VDD = 1.8
-# STOP to tap 1 through stop_delay, near its value at tt
+# STOP to tap 1 through stop_delay, and CLKF to the sampler clock, near their values at tt
 LATENCY = 2.2e-9
+CLOCK = 0.65e-9
 
 
 def ideal_table(stage=200e-12, latency=LATENCY, stale_frame=None, busy_frame=None):
     """Sampler outputs and idle taps of an ideal line, on a 50 ps grid.
 
-    The samplers take the line at every edge from 1 to the capture edge, hold to the next
-    frame, and flush to zero at its edge 0.
+    The samplers take the line CLOCK after every edge from 1 to the capture edge, hold to the
+    next frame, and flush to zero at its edge 0.
     """
-    plan = finelin.schedule(latency)
+    plan = finelin.schedule(latency, CLOCK)
     time = np.arange(0, plan.end + 1e-9, 50e-12)
     values = np.full((time.size, 12), VDD)
     values[:, :10] = 0
@@ -35,8 +36,8 @@ def ideal_table(stage=200e-12, latency=LATENCY, stale_frame=None, busy_frame=Non
     for frame, (start, stop, last) in enumerate(zip(plan.starts, plan.stops, plan.edges)):
         crossings = stop + latency + stage * np.arange(10)
         for edge in range(1, last + 2):
-            instant = start + edge * finelin.PERIOD
-            end = instant + finelin.PERIOD if edge <= last else ends[frame]
+            instant = start + edge * finelin.PERIOD + CLOCK
+            end = instant + finelin.PERIOD if edge <= last else ends[frame] + CLOCK
             held = (time >= instant) & (time < end)
             values[held, :10] = np.where(crossings < instant, VDD, 0)
         if frame == stale_frame:
@@ -132,7 +133,7 @@ def gated_edges(plan, setup=0.3e-9):
 
 def test_sampler_clock_runs_off_frame_and_from_the_stop_to_the_capture():
     print("sclk: edge 0 of each frame, then the edges from the STOP to the capture edge")
-    plan = finelin.schedule(LATENCY)
+    plan = finelin.schedule(LATENCY, CLOCK)
     passed = gated_edges(plan)
     for frame, (start, stop, last) in enumerate(zip(plan.starts, plan.stops, plan.edges)):
         inside = passed[(passed >= start - 1e-12) & (passed < start + (last + 3) * finelin.PERIOD - 1e-12)]
@@ -142,33 +143,48 @@ def test_sampler_clock_runs_off_frame_and_from_the_stop_to_the_capture():
 
 
 def test_frame_zero_has_a_known_schedule():
-    print("frame 0: STOP 1.7 ns after edge 0, tap 1 at 3.9 ns, read to edge 3, 12 ns long")
-    plan = finelin.schedule(LATENCY)
-    assert plan.offset == pytest.approx(1.7e-9)
-    assert plan.edges[0] == 3
-    assert plan.starts[1] - plan.starts[0] == pytest.approx(12e-9)
-    # ARM and the STOP fall after edge 4, EN_q after edge 5, and edge 6 opens frame 1
-    assert plan.falls[0] - plan.starts[0] == pytest.approx(8e-9 + finelin.LAUNCH + finelin.STOP_AFTER_ARM)
-    assert plan.ends[0] - plan.starts[0] == pytest.approx(10e-9 + finelin.LAUNCH)
+    print("frame 0: STOP 2.15 ns after edge 0, tap 1 at 4.35 ns, read to edge 2, 10 ns long")
+    plan = finelin.schedule(LATENCY, CLOCK)
+    # The first coarse boundary, tap 1 reached as the samplers are clocked at 4.65 ns, is 0.3 ns into the sweep
+    assert plan.offset == pytest.approx(2.15e-9)
+    assert plan.edges[0] == 2
+    assert plan.starts[1] - plan.starts[0] == pytest.approx(10e-9)
+    # ARM and the STOP fall after edge 3, EN_q after edge 4, and edge 5 opens frame 1
+    assert plan.falls[0] - plan.starts[0] == pytest.approx(6e-9 + finelin.LAUNCH + finelin.STOP_AFTER_ARM)
+    assert plan.ends[0] - plan.starts[0] == pytest.approx(8e-9 + finelin.LAUNCH)
 
 
-@pytest.mark.parametrize("frame, edge", [(0, 3), (90, 3), (91, 4), (120, 4)])
-def test_last_read_edge_is_the_first_a_guard_after_the_arrival(frame, edge):
+@pytest.mark.parametrize("frame, edge", [(0, 2), (5, 2), (6, 3), (105, 3), (106, 4), (120, 4)])
+def test_last_read_edge_is_the_first_clocked_a_guard_after_the_arrival(frame, edge):
     print("last read edge of frame", frame)
-    # Tap 1 is reached at 3.9 ns + 20 ps a frame; 0.3 ns later than that, edge 3 ends at 6 ns
-    assert finelin.schedule(LATENCY).edges[frame] == edge
+    # Tap 1 is reached at 4.35 ns + 20 ps a frame, and the samplers are clocked 0.65 ns after each edge
+    assert finelin.schedule(LATENCY, CLOCK).edges[frame] == edge
 
 
-@pytest.mark.parametrize("latency", [0.0, -1e-9, float("nan")])
-def test_a_latency_that_is_not_positive_fails(latency):
-    print("schedule: refuses latency", latency)
+def test_a_later_sampler_clock_moves_the_sweep_and_not_the_read_edges():
+    print("schedule: sampler clock 0.65 ns and 0.91 ns")
+    early, late = finelin.schedule(LATENCY, CLOCK), finelin.schedule(LATENCY, 0.91e-9)
+    assert late.offset - early.offset == pytest.approx(0.26e-9)
+    assert np.array_equal(early.edges, late.edges)
+
+
+@pytest.mark.parametrize("latency, clock", [(0.0, CLOCK), (-1e-9, CLOCK), (float("nan"), CLOCK),
+                                            (LATENCY, 0.0), (LATENCY, -0.5e-9)])
+def test_a_latency_or_clock_that_is_not_positive_fails(latency, clock):
+    print("schedule: refuses latency", latency, "and clock", clock)
     with pytest.raises(ValueError):
-        finelin.schedule(latency)
+        finelin.schedule(latency, clock)
+
+
+def test_stops_before_arm_fail():
+    print("schedule: a STOP 0.5 ns after edge 0, before ARM is high")
+    with pytest.raises(ValueError):
+        finelin.schedule(LATENCY, CLOCK, [0.5e-9, 1.0e-9])
 
 
 def test_clkf_edges_fall_on_the_frame_grid():
     print("clkf: edge 0 of every frame on a CLKF edge")
-    plan = finelin.schedule(1.9e-9)
+    plan = finelin.schedule(1.9e-9, CLOCK)
     clock = next(line for line in finelin.gate_sources(plan).splitlines() if line.startswith("VCLKF"))
     words = clock[clock.index("PULSE(") + 6:clock.rindex(")")].split()
     first, period = float(words[2]), float(words[-1])
@@ -179,7 +195,7 @@ def test_clkf_edges_fall_on_the_frame_grid():
 
 def test_gate_sources_go_through_a_source_impedance():
     print("gate sources: CLKF, EN_q and ARM each drive through a resistor")
-    text = finelin.gate_sources(finelin.schedule(LATENCY))
+    text = finelin.gate_sources(finelin.schedule(LATENCY, CLOCK))
     for source, node in [("clkf_src", "clkf"), ("enq_src", "enq"), ("arm_src", "arm")]:
         assert any(line.split()[1:3] == [source, node] and line.startswith("R") for line in text.splitlines())
     assert "sky130_fd_sc_hd__dlclkp_2" in text and "sky130_fd_sc_hd__a21bo_1" in text
@@ -188,7 +204,7 @@ def test_gate_sources_go_through_a_source_impedance():
 @pytest.mark.parametrize("latency", [1.5e-9, 2.2e-9, 3.1e-9])
 def test_each_frame_ends_three_periods_after_its_last_read_edge(latency):
     print("frames: capture one edge after the last read edge, end one later, next frame one after that", latency)
-    plan = finelin.schedule(latency)
+    plan = finelin.schedule(latency, CLOCK)
     lengths = np.diff(list(plan.starts) + [plan.end])
     assert lengths == pytest.approx((plan.edges + 3) * finelin.PERIOD)
     # The STOP sits at the same place against the clock as with frames of equal length
@@ -200,7 +216,7 @@ def test_each_frame_ends_three_periods_after_its_last_read_edge(latency):
 @pytest.mark.parametrize("latency", [1.5e-9, 2.2e-9, 3.1e-9])
 def test_stop_stays_high_past_its_capture_and_falls_in_time_to_clear(latency):
     print("stop: fall after the capture edge and before the next frame, latency", latency)
-    plan = finelin.schedule(latency)
+    plan = finelin.schedule(latency, CLOCK)
     capture = plan.starts + (plan.edges + 1) * finelin.PERIOD
     # The STOP is high when it reaches tap 1, and its fall leaves the line only after the capture edge
     assert np.all(plan.falls > plan.stops + latency)
@@ -261,3 +277,13 @@ def test_sweep_caps_its_time_step_on_purpose():
     assert len(words) == 5
     assert float(words[1]) == pytest.approx(50e-12)
     assert float(words[4]) == pytest.approx(finelin.MAX_STEP)
+
+
+def test_probe_clock_sends_one_pulse_through_the_gate():
+    print("probe: one CLKF pulse at 8 ns with EN_q low")
+    text = finelin.probe_sources()
+    clock = next(line for line in text.splitlines() if line.startswith("VCLKF"))
+    assert pwl_rises(clock) == pytest.approx([finelin.CLOCK_PROBE])
+    assert len(pwl_falls(clock)) == 1
+    assert "VENQ enq_src 0 0" in text
+    assert "sky130_fd_sc_hd__dlclkp_2" in text
