@@ -16,7 +16,9 @@ FIRST_EDGE = 1e-9
 EDGE_TIME = 50e-12
 LAUNCH = 450e-12
 RESET_RELEASE = 6e-9
-FIRST_FRAME_EDGE = 5
+# Four CLKF periods of frame-off before the first frame, after the reset, give the frame-off power
+FIRST_FRAME_EDGE = 9
+OFF_WINDOW_EDGES = (5, 9)
 FRAME_OFF = 8e-9
 # Frame lengths and the frame-off time add up to whole CLKC periods, so that every frame
 # starts on the same CLKC phase
@@ -32,6 +34,10 @@ TIME_STEP = 10e-12
 MAX_STEP = 50e-12
 SKEW_LIMIT = 500e-12
 POWER_WINDOW = (20e-9, 160e-9)
+# The hit window of the last frame runs from the end of the power window to the CLKF edge at
+# which EN_q falls, three CLKC periods that hold the photon, the capture and the line's clearing
+HIT_WINDOW = (160e-9, 172e-9)
+SUPPLIES = ["front", "tdc", "logic"]
 READ_AFTER_FALL = 8e-9
 INCLUDES = [ROOT / "circuit/pixel.sp", ROOT / "build/logic/pixel_logic.sp", ROOT / "benches/apd.sp"]
 OUTPUTS = [f"A{i}" for i in range(14)] + [f"B{i}" for i in range(14)] + [f"QCAP{i}" for i in range(1, 11)] + ["PH", "HIT"]
@@ -105,8 +111,8 @@ def body(code, frames, skew=0.0):
         "* KLU runs this netlist of several thousand devices about 1.5 times faster than Sparse",
         ".options klu",
         "",
-        "* Supply",
-        "VDD vdd 0 {vdd}",
+        "* Supplies of the front end, the fine TDC and pixel_logic",
+        *[f"VDD_{part.upper()} vdd_{part} 0 {{vdd}}" for part in SUPPLIES],
         "",
         "* Clocks from the clock generator, 500 MHz and 250 MHz, CLKC edges on CLKF rising edges",
         f"* CLKC skew {skew * 1e12:+.0f} ps",
@@ -139,7 +145,8 @@ def body(code, frames, skew=0.0):
         "* Pixel",
         f"XPIXEL anode vhold clkf clkc en rst_n {trim_pins}",
         f"+ {buses}",
-        f"+ ph {captured} hit stop det vdd 0 pixel",
+        f"+ ph {captured} hit stop det",
+        "+ vdd_front vdd_tdc vdd_logic 0 pixel",
         "",
         "* Read-out load on the captured outputs",
     ]
@@ -150,12 +157,23 @@ def body(code, frames, skew=0.0):
 def control(frames, vdd):
     end = frames[-1]["read"] + 1e-9
     start = frames[-1]["start"]
+    currents = " ".join(f"i(vdd_{part})" for part in SUPPLIES)
+    windows = {
+        "armed": (start + POWER_WINDOW[0], start + POWER_WINDOW[1]),
+        "off": (edge(OFF_WINDOW_EDGES[0]), edge(OFF_WINDOW_EDGES[1])),
+        "hit": (start + HIT_WINDOW[0], start + HIT_WINDOW[1]),
+    }
     lines = [
-        "save " + " ".join(f"v({name.lower()})" for name in OUTPUTS) + " v(stop) v(photon) i(vdd)",
+        "save " + " ".join(f"v({name.lower()})" for name in OUTPUTS) + f" v(stop) v(photon) {currents}",
         f"tran {TIME_STEP:.4e} {end:.6e} 0 {MAX_STEP:.4e}",
-        f"meas tran supply_current avg i(vdd) from={start + POWER_WINDOW[0]:.6e} to={start + POWER_WINDOW[1]:.6e}",
-        'echo "supply $&supply_current"',
     ]
+
+    # Mean current of each supply in each window
+    for window, (begin, finish) in windows.items():
+        for part in SUPPLIES:
+            label = f"{window}_{part}_current"
+            lines += [f"meas tran {label} avg i(vdd_{part}) from={begin:.6e} to={finish:.6e}",
+                      f'echo "supply {window} {part} $&{label} {finish - begin:.6e}"']
     for number, frame in enumerate(frames):
         lines += [
             f"meas tran photon_cross{number} when v(photon)=0.5 rise=1 from={frame['photon'] - 0.1e-9:.6e}",
@@ -232,11 +250,37 @@ def main():
     print(f"decoded_ns = {decoded_ns:.4f}")
     print(f"stop_error_lsb = {error:.4f}")
 
-    # Supply power while armed with both clocks running
-    rows = ngspice.tagged(output, "supply")
-    if len(rows) != 1 or len(rows[0]) != 1:
-        raise ngspice.SimulationError("no supply current")
-    print(f"power_mw = {pixel.power_mw(-rows[0][0], vdd):.4f}")
+    # Supply power of each part while armed, while the frame is off, and the energy of the last hit
+    power = supplies(output, vdd)
+    for part in SUPPLIES:
+        print(f"power_{part}_mw = {power['armed'][part] * 1e3:.4f}")
+    print(f"power_mw = {sum(power['armed'].values()) * 1e3:.4f}")
+    print(f"power_off_mw = {sum(power['off'].values()) * 1e3:.4f}")
+    hit = pixel.hit_energy(power["hit"], power["armed"], HIT_WINDOW[1] - HIT_WINDOW[0])
+    for part in SUPPLIES:
+        print(f"hit_energy_{part}_pj = {hit[part] * 1e12:.4f}")
+    print(f"hit_energy_pj = {sum(hit.values()) * 1e12:.4f}")
+
+
+def supplies(text, vdd):
+    """{window: {part: watts}} from the deck's supply lines; every window needs every part."""
+    found = {window: {} for window in ("armed", "off", "hit")}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "supply":
+            continue
+        if len(words) != 5 or words[1] not in found or words[2] not in SUPPLIES:
+            raise ngspice.SimulationError(f"garbled supply line: {line.strip()}")
+        try:
+            current = float(words[3])
+        except ValueError as error:
+            raise ngspice.SimulationError(f"garbled supply line: {line.strip()}") from error
+        found[words[1]][words[2]] = pixel.power_mw(-current, vdd) * 1e-3
+    for window, parts in found.items():
+        missing = [part for part in SUPPLIES if part not in parts]
+        if missing:
+            raise ngspice.SimulationError(f"no {window} supply current of {', '.join(missing)}")
+    return found
 
 
 if __name__ == "__main__":

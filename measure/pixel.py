@@ -61,3 +61,15 @@ def power_mw(mean_current, vdd):
     if mean_current <= 0:
         raise ValueError(f"mean supply current {mean_current} A is not a drawn current")
     return mean_current * vdd * 1e3
+
+
+def hit_energy(hit_power, armed_power, duration):
+    """Energy of each part over the hit window beyond its armed power, in joules.
+
+    Both are {part: watts}, and each part of one must be in the other.
+    """
+    if duration <= 0:
+        raise ValueError(f"hit window of {duration} s is not positive")
+    if set(hit_power) != set(armed_power):
+        raise KeyError(f"parts differ: {sorted(hit_power)} and {sorted(armed_power)}")
+    return {part: (hit_power[part] - armed_power[part]) * duration for part in hit_power}

@@ -134,3 +134,73 @@ def test_bad_clkc_skew_fails(monkeypatch, text):
     monkeypatch.setenv("CLKC_SKEW_PS", text)
     with pytest.raises(ValueError):
         bench.clkc_skew()
+
+
+def test_hit_energy_is_the_excess_over_the_armed_power():
+    print("hit energy: 12 ns window, each part against its armed power")
+    energy = pixel.hit_energy({"front": 50e-6, "tdc": 300e-6, "logic": 400e-6},
+                              {"front": 1e-8, "tdc": 60e-6, "logic": 500e-6}, 12e-9)
+    assert energy["front"] == pytest.approx((50e-6 - 1e-8) * 12e-9)
+    assert energy["tdc"] == pytest.approx(2.88e-12)
+    # The banks freeze after the capture, so the logic draws less than while armed
+    assert energy["logic"] == pytest.approx(-1.2e-12)
+
+
+@pytest.mark.parametrize("hit, armed, duration", [
+    ({"front": 1e-6}, {"front": 1e-6, "tdc": 1e-6}, 12e-9),
+    ({"front": 1e-6}, {"front": 1e-6}, 0.0),
+])
+def test_hit_energy_refuses_unequal_parts_or_an_empty_window(hit, armed, duration):
+    print("hit energy: refuses", hit, armed, duration)
+    with pytest.raises((KeyError, ValueError)):
+        pixel.hit_energy(hit, armed, duration)
+
+
+SUPPLY_LINES = """supply armed front -5.5e-09 1.4e-07
+supply armed tdc -6.0e-05 1.4e-07
+supply armed logic -3.0e-04 1.4e-07
+supply off front -1.0e-08 8e-09
+supply off tdc -2.5e-04 8e-09
+supply off logic -3.5e-04 8e-09
+supply hit front -2.0e-05 1.2e-08
+supply hit tdc -1.5e-04 1.2e-08
+supply hit logic -2.8e-04 1.2e-08
+"""
+
+
+def test_supply_lines_give_the_power_of_each_part():
+    print("supplies: armed, frame-off and hit windows of three parts")
+    bench = load_bench()
+    power = bench.supplies(SUPPLY_LINES, 1.8)
+    assert power["armed"]["tdc"] == pytest.approx(108e-6)
+    assert power["off"]["logic"] == pytest.approx(630e-6)
+    assert power["hit"]["front"] == pytest.approx(36e-6)
+
+
+@pytest.mark.parametrize("text", [
+    SUPPLY_LINES.replace("supply off tdc -2.5e-04 8e-09\n", ""),
+    SUPPLY_LINES.replace("-3.0e-04", "nan?"),
+    SUPPLY_LINES + "supply armed memory -1e-05 1.4e-07\n",
+    SUPPLY_LINES.replace("supply hit logic -2.8e-04 1.2e-08", "supply hit logic -2.8e-04"),
+])
+def test_missing_or_garbled_supply_lines_fail(text):
+    print("supplies: missing or garbled line")
+    bench = load_bench()
+    with pytest.raises(bench.ngspice.SimulationError):
+        bench.supplies(text, 1.8)
+
+
+def test_power_windows_sit_in_the_states_they_name():
+    print("windows: frame-off before the first frame, armed power before the photon, hit after it")
+    bench = load_bench()
+    frames = bench.schedule()
+    off_start, off_end = (bench.edge(index) for index in bench.OFF_WINDOW_EDGES)
+    # Frame-off after the reset synchronizer has released the logic, and before EN rises
+    assert off_start > bench.RESET_RELEASE + 2 * bench.PERIOD
+    assert off_end < frames[0]["en_rise"]
+    last = frames[-1]
+    assert last["start"] + bench.POWER_WINDOW[1] < last["photon"]
+    assert bench.HIT_WINDOW[0] == pytest.approx(bench.POWER_WINDOW[1])
+    # The hit window ends on the CLKF edge that registers the fall of EN, three CLKC periods long
+    assert last["start"] + bench.HIT_WINDOW[1] == pytest.approx(last["en_fall"] - bench.LAUNCH + bench.PERIOD)
+    assert (bench.HIT_WINDOW[1] - bench.HIT_WINDOW[0]) / (2 * bench.PERIOD) == pytest.approx(3)
