@@ -52,18 +52,18 @@ make pixel    # synthesise pixel_logic, draw and extract the fine TDC, then simu
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make crossings` and `make clkc-skew` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
+`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
+| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, stop_delay, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
 | `layout/` | the klayout.db script that draws the fine TDC, the finger merge and coupling reduction of its extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`, written to `build/logic/`) |
-| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew), the APD bench model, the early power deck of pixel_logic |
-| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode |
+| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate), the APD bench model, the early power deck of pixel_logic |
+| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode, the sampler clock pulses of the gate record |
 | `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
 | `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures |

@@ -10,7 +10,9 @@ The STOP edge runs down a line of ten current-starved stages of 200 ps each. Ten
 
 where N is the coarse count of e1 in 2 ns steps from the frame start, and L is the pixel latency from the photon to the STOP at the first tap. TOF fits 18 bits.
 
-A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left from an earlier frame never captures. One CLKF cycle after e1 (at e2) a clock-gated register bank captures the sample and both counter banks, the phase bit PH (CLKC sampled on the CLKF falling edge) is held with them, and HIT is set. SCLK then stops until the frame ends, and runs while the frame is off so that the samplers flush to zero once the line has cleared. The captured outputs hold until the next frame's t = 0.
+A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. The samplers flush to zero while the frame is off, so a sample left from an earlier frame never captures. One CLKF cycle after e1 (at e2) a clock-gated register bank captures the sample and both counter banks, the phase bit PH (CLKC sampled on the CLKF falling edge) is held with them, and HIT is set. SCLK then stops until the frame ends, and runs while the frame is off so that the samplers flush to zero once the line has cleared. The captured outputs hold until the next frame's t = 0.
+
+SCLK also stops while the frame is armed and waiting, because the samplers and their clock spine draw most of the fine TDC's power, and only the edges after a STOP carry information. The STOP starts it through a latch clock gate in pixel_logic (the kit's dlclkp), enabled by the STOP and ARM or by EN_q low. The STOP's rising edge reaches the line through stop_delay, a delay of 1.3 to 2.0 ns over the corners, so that every sampler clock pulse that the gate releases reaches the samplers before the STOP reaches tap 1. This also holds for a pulse that the gate releases late, when the enable lands in its setup window, anywhere in the 1 ns high phase of CLKF. A CLKF edge that the enable reaches first samples tap 1 low and does not count. The STOP's falling edge passes stop_delay at once, so the line clears within the frame-off time. The calibrated latency L includes stop_delay.
 
 The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, so the bank that would change at e2 holds still while it is captured. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
@@ -32,7 +34,7 @@ The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic
 | QCAP[10:1] | output | captured sample of the ten taps |
 | HIT | output | set at the capture, cleared at the next frame's t = 0 |
 | STOP, DET | output | detection and stop edges, for test |
-| VDD, VSS | supply | 1.62 to 1.98 V |
+| VDD_FRONT, VDD_TDC, VDD_LOGIC, VSS | supply | 1.62 to 1.98 V, for the front end (AQC, hold-off, stop latch and stop delay), the fine TDC and pixel_logic, joined in the array |
 
 tof_decode runs after the frame from its own clock RCLK. It copies A, B, PH, Q and HIT while START is high, and raises READY within 16383 RCLK cycles after START falls. With HIT low it gives TOF = 262143 (all ones) and ERR low.
 
@@ -42,7 +44,20 @@ Hold RST_N low at power-up and release it at least three CLKF cycles before the 
 
 ## Results
 
-The figures are in the results table of `README.md`, each with the run that made it. In the sign-off run of the `.ci/run` of commit 67f4280, on the extracted fine TDC, the pixel bench decodes the photon at 162.25 ns within 0.15, 0.35 and 0.15 LSB at tt, ss_cold and ff_hot, and the pixel draws 1.08 mW at tt with both clocks running, over the 1.0 mW limit (`signoff/pending`).
+The figures are in the results table of `README.md`, each with the run that made it. In the sign-off run of the `.ci/run` of commit 67f4280, on the extracted fine TDC, the pixel bench decodes the photon at 162.25 ns within 0.15, 0.35 and 0.15 LSB at tt, ss_cold and ff_hot, and the pixel drew 1.08 mW at tt with both clocks running, over the 1.0 mW limit. With SCLK stopped while the frame is armed and waiting, it draws 0.533 mW (below).
+
+### Power
+
+The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt` on commit 50231f7, trim code 15, extracted fine TDC, synthesised pixel_logic without its routed clock tree) gives the power of each supply pin. The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
+
+| Supply | Armed (mW) | Frame off (mW) | Energy of a hit (pJ) |
+|---|---|---|---|
+| VDD_FRONT | under 0.0001 | | 1.0 |
+| VDD_TDC | 0.042 | | 26.3 |
+| VDD_LOGIC | 0.491 | | 0.8 |
+| All | 0.533 | 0.776 | 28.0 |
+
+Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The logic's share is small, because the capture registers switch once and the banks stop counting after the capture. The frame-off power is 0.24 mW above the armed power, although the banks are held in reset, because SCLK then clocks the ten samplers and their spine at 500 MHz. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.533 a + 0.776 (1 - a) mW plus 28 pJ times r.
 
 ## Changes from the 0.18 um original
 

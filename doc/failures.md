@@ -113,3 +113,19 @@ On the extracted block the trim bench at tt (`signoff sim signoff/fine_tdc.toml 
 **Extracted fine TDC too slow to simulate.** On Magic's netlist, with its fingers merged, a finelin run took about 450 s against 235 s on the first cut, and the benches came to about 4.4 CPU hours. In a 20-frame cut of the finelin sweep deck at tt (ngspice alone, one thread), 75% of the time points sat at the 50 ps step cap, each took 3.8 Newton iterations, and the load and KLU factorisation of the 7,576 capacitors took as long as the 724 transistors. 4,195 of those capacitors are couplings under 0.05 fF, 48 fF of the block's 5.44 pF. `layout/ground_couplings.py` now moves each coupling under 0.05 fF to ground on both of its nets, so every net keeps its total, and writes each net's capacitance to ground as one capacitor, which leaves 3,381. On the 20-frame cut this gave the same codes and moved the end tap by at most 8.7 ps, for 22% less CPU time. Thresholds of 0.1 and 0.2 fF moved the end tap by 21 and 49 ps, and 0.2 fF moved two transitions by one stop. A 100 ps step cap alone moved the end tap by 36 ps, so the 0.05 fF moves lie within the integration error. The whole finelin bench at tt (run outside signoff with the tt header of `signoff sim`, both runs sharing the machine) went from 557 to 369 s of CPU time. Its codes were equal except that one transition moved one stop later, which took slope_error_pct from 0.559 to 0.424, and dnl_max_lsb stayed 0.1. The trim deck at tt went from 237 to 165 s, with range_pct 46.708 and 46.709 and step_max_pct 3.0646 and 3.0632.
 
 With all three cuts (frames that end after the capture, grounded couplings, frames two periods past the capture edge) the benches come to about 3.2 CPU hours one run at a time: finelin 315 s, pixel 455 s and trim 174 s at tt on commit 67f4280. The limit is 3 hours, so cpu_budget stays open in `signoff/pending`. finelin is three quarters of the time. In a 10-frame cut of its sweep, before the frames were shortened, three quarters of the time points sat at the 50 ps step cap.
+
+**Sampler clock gate search missed the decision.** The first search for the gate's decision placed the STOP from 0.6 ns before to 0.1 ns after the CLKF source edge, and every step released its first pulse at the same edge. At ss_cold the buffered CLKF reaches the gate about 0.3 ns after the source edge, so the gate decides 140 ps after it. The search now runs from 0.3 ns before to 0.7 ns after the edge.
+
+**First-pulse rule too strict in the gate record.** The record first required that the first pulse after every STOP read tap 1 low, and 28 of 51 steps failed. Those were whole pulses at the next edge, where a STOP 140 ps after the CLKF edge reaches tap 1 just as the samplers are clocked, which is an ordinary sample with m = 1. Only a pulse that the gate releases late or narrow must find tap 1 low, and the record now checks that.
+
+**Gate and spine delay with their loads.** The first sizing deck for stop_delay drove the CLKF buffer with no other load, and gave 0.51 ns from CLKF to the spine at ss_cold. With the ten other clock pins of pixel_logic and 12 fF of wire on the buffered CLKF, and 5 fF on SCLK, that path takes 0.89 ns, and 0.91 ns in the finelin bench. The delay needed at ff_hot rose from 0.97 to 1.11 ns, still under the 1.34 ns of stop_delay.
+
+**Breakpoints of non-linearized runs.** Without `linearize`, wrdata writes a breakpoint twice at the same time, and the reader refused it. The gate record reads such files with the repeated point dropped, and every other run still refuses time that does not rise.
+
+**ARM falling at the last read edge.** In a 12-frame cut of the finelin sweep at tt, letting ARM and the STOP fall 0.4 ns after the last read edge instead of one period later saved 29% of the CPU time but moved one code (25 to 24). The line then starts to clear while the samplers of that edge are still settling. The pixel captures one edge later, and finelin keeps that.
+
+**Larger time step and Gear integration with the gated clock.** In the same cut, a 200 ps cap on the time step saved 12% and moved two of the twelve codes, and Gear integration took 12% more CPU time and moved one. Both were dropped.
+
+**finelin time-out.** The first finelin run through the gate path did not finish within its 20-minute time-out at tt. Its frames are 12 and 14 ns against 8 and 10 ns before, because the STOP reaches tap 1 1.6 ns later and the frame holds the capture edge and a period with SCLK stopped before EN_q falls. The time-out is now 45 minutes.
+
+**No whole coarse step in the finelin sweep through the gate.** The first finelin run through the gate path at tt read every stop (codes 16 to 28, slope and DNL not computed), but the first coarse boundary fell 0.74 ns into the sweep, so the sweep held no whole coarse step. The sweep start had assumed that the samplers decide about 0.2 ns after the clock source edge, while through the CLKF buffer, the clock gate and the spine they are clocked 0.56 ns after the CLKF edge at tt and about 0.9 ns at ss_cold. The trim search now sends one CLKF pulse through the gate after the line has run and times the spine, and the sweep start and the last read edge follow from that time.
