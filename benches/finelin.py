@@ -35,9 +35,11 @@ EARLIEST_STOP = 0.7e-9
 CAPTURE_PERIODS = 1
 END_PERIODS = 1
 OFF_PERIODS = 1
-# Read each sampler 0.1 ns before the next clock edge, where the pixel's capture register takes it.
-# The extracted samplers settle up to about 1.5 ns after the clock edge at ss_cold.
-READ_DELAY = 1.9e-9
+# Read each sample where the pixel's capture register takes it, at the next CLKF edge through the
+# CLKF buffer and a clock gate, taken here as the sampler clock less 0.3 ns for the spine. The
+# extracted samplers settle up to about 1.5 ns after their clock at ss_cold, where the gated
+# clock reaches them 0.9 ns after the CLKF edge, so a read 1.9 ns after the edge came too early.
+READ_BEFORE_CLOCK = 0.3e-9
 EDGE_TIME = 50e-12
 # Cap the step at the output grid. About two thirds of the points sit at this cap, and
 # a 100 ps cap moved a coarse-boundary stop to the next code.
@@ -50,7 +52,7 @@ LOGIC_RESISTANCE = 1000
 CLOCK_LOAD = 30e-15
 GATE_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__a21bo_1", "sky130_fd_sc_hd__dlclkp_2"]
 
-Schedule = namedtuple("Schedule", "offset starts stops edges falls ends end")
+Schedule = namedtuple("Schedule", "offset clock starts stops edges falls ends end")
 
 
 def environment():
@@ -95,7 +97,7 @@ def schedule(latency, clock, relative=None):
     captures = starts + (edges + CAPTURE_PERIODS) * PERIOD
     falls = captures + LAUNCH + STOP_AFTER_ARM
     ends = captures + END_PERIODS * PERIOD + LAUNCH
-    return Schedule(relative[0], starts, starts + relative, edges, falls, ends, starts[-1] + lengths[-1])
+    return Schedule(relative[0], clock, starts, starts + relative, edges, falls, ends, starts[-1] + lengths[-1])
 
 
 def pwl(name, node, transitions, low="0", high="{vdd}"):
@@ -229,8 +231,9 @@ def decode_frames(time, values, vdd, plan):
         if np.any(idle < 0.8 * vdd):
             raise linearity.DecodeError(f"frame {frame}: the line has not cleared at the frame start")
 
-        # Read each sampler output just before the next edge, up to the last that can catch the STOP
-        levels = np.array([sample(time, values[:, :10], start + edge * PERIOD + READ_DELAY)
+        # Read each sample at the next edge's capture, up to the last edge that can catch the STOP
+        read = start + PERIOD + plan.clock - READ_BEFORE_CLOCK
+        levels = np.array([sample(time, values[:, :10], read + edge * PERIOD)
                            for edge in range(plan.edges[frame] + 1)])
         samples = linearity.bits(levels, vdd)
         if samples[0].any():

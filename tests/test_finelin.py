@@ -41,7 +41,8 @@ def ideal_table(stage=200e-12, latency=LATENCY, stale_frame=None, busy_frame=Non
             held = (time >= instant) & (time < end)
             values[held, :10] = np.where(crossings < instant, VDD, 0)
         if frame == stale_frame:
-            values[(time >= start) & (time < start + finelin.PERIOD), 0] = VDD
+            # A flush that failed leaves the last frame's ones until edge 1 is sampled
+            values[(time >= start) & (time < start + finelin.PERIOD + CLOCK), 0] = VDD
         if frame == busy_frame:
             values[(time > start - 0.5e-9) & (time < start), 11] = 0
     return plan, time, values
@@ -287,3 +288,15 @@ def test_probe_clock_sends_one_pulse_through_the_gate():
     assert len(pwl_falls(clock)) == 1
     assert "VENQ enq_src 0 0" in text
     assert "sky130_fd_sc_hd__dlclkp_2" in text
+
+
+def test_samples_are_read_at_the_next_edge_capture():
+    print("read: samplers that settle 1.5 ns after their clock are read settled")
+    plan, time, values = ideal_table()
+    slow = values.copy()
+    for start, last in zip(plan.starts, plan.edges):
+        for edge in range(1, last + 1):
+            instant = start + edge * finelin.PERIOD + CLOCK
+            slow[(time >= instant) & (time < instant + 1.5e-9), :10] = VDD / 2
+    assert np.array_equal(finelin.decode_frames(time, slow, VDD, plan), finelin.decode_frames(time, values, VDD, plan))
+    assert plan.clock == pytest.approx(CLOCK)
