@@ -39,6 +39,18 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 
 The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
+### Sampler clock gated by the STOP
+
+SCLK now stops while the frame is armed and waiting, and the STOP reaches the line through stop_delay. The figures below come from `signoff sim` runs of one bench at one corner, not from a `.ci/run`. The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`, on commit 50231f7) gives power_mw 0.533 (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.491 mW), which meets the power row, and stop_error_lsb 0.15 with codes 70, 71 and 821 and a latency of 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. It also gives 0.776 mW while the frame is off and 28.0 pJ for a hit (`doc/datasheet.md`). finelin runs through the same gate path (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`):
+
+| Corner | Commit | Trim code | STOP to tap 1 (ns) | CLKF to sampler clock (ns) | slope_error_pct | dnl_max_lsb | line_clear_ns |
+|---|---|---|---|---|---|---|---|
+| tt | bc8a8d6 | 15 | 2.220 | 0.556 | 1.45 | 0.10 | 2.775 |
+| ss_cold | 0cef9d6 | 3 | 2.734 | 0.914 | 0.06 | 0.10 | 2.925 |
+| ff_hot | 0cef9d6 | 30 | 1.930 | 0.446 | 1.45 | 0.10 | 2.775 |
+
+Commit 0cef9d6 reads each sample at the next edge's capture instead of 1.9 ns after the edge, which the run at ss_cold needed (`doc/failures.md`). Before the gate path, finelin at tt gave 0 and 0 on commit 6b99599, with every code ten stops wide. Through the gate, code widths vary by one stop (20 ps) at tt and ff_hot. `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`).
+
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
 ## Set-up
@@ -79,8 +91,8 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | startup (two supply ramps) | suwtof | 3 | a few seconds | |
 | trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | `signoff sim signoff/fine_tdc.toml trim --corner tt` |
 | trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | |
-| finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
-| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | `signoff sim signoff/suwtof.toml pixel --corner tt` |
+| finelin (trim search and 121 frames of 10, 12 or 14 ns through the sampler clock gate) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt on commit 67f4280 with 8 or 10 ns frames; 1408 s at tt on commit bc8a8d6, against 969 s on commit 6b99599 measured the same day | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
+| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt on commit 67f4280; 959 s on commit 50231f7, on the day that gave 969 s for finelin on commit 6b99599 | `signoff sim signoff/suwtof.toml pixel --corner tt` |
 | logic (1488 frames and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 3.6 s | `signoff sim signoff/suwtof.toml logic`, alone |
 
-Added up, the benches come to about 3.2 CPU hours (11,600 s) one run at a time, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes.
+Added up, the benches come to about 3.2 CPU hours (11,600 s) one run at a time, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes. The gate path makes finelin about 45% dearer. Its frames are 10 to 14 ns long instead of 8 or 10 ns, because the STOP reaches tap 1 1.6 ns later and the frame holds its capture edge and a period with SCLK stopped before EN_q falls, and CLKF now runs through the gate for the whole sweep. In a 12-frame cut of the sweep at tt, stopping SCLK while armed saved nothing (148 s against 146 s with SCLK running), a 200 ps time step cap saved 12% and moved two of the twelve codes, ending the frame one period after the last read edge saved 29% and moved one code, and a CLKF built from its odd harmonics up to the ninth, which sets no breakpoints, saved 24% and moved one code at a code boundary. None of these was taken.
