@@ -129,3 +129,5 @@ With all three cuts (frames that end after the capture, grounded couplings, fram
 **finelin time-out.** The first finelin run through the gate path did not finish within its 20-minute time-out at tt. Its frames are 12 and 14 ns against 8 and 10 ns before, because the STOP reaches tap 1 1.6 ns later and the frame holds the capture edge and a period with SCLK stopped before EN_q falls. The time-out is now 45 minutes.
 
 **No whole coarse step in the finelin sweep through the gate.** The first finelin run through the gate path at tt read every stop (codes 16 to 28, slope and DNL not computed), but the first coarse boundary fell 0.74 ns into the sweep, so the sweep held no whole coarse step. The sweep start had assumed that the samplers decide about 0.2 ns after the clock source edge, while through the CLKF buffer, the clock gate and the spine they are clocked 0.56 ns after the CLKF edge at tt and about 0.9 ns at ss_cold. The trim search now sends one CLKF pulse through the gate after the line has run and times the spine, and the sweep start and the last read edge follow from that time.
+
+**Sampler read too early at ss_cold.** finelin at ss_cold through the gate path stopped on a sampler output between the rails. The samples were read 1.9 ns after the CLKF edge, as when SCLK came from a source, but through the gate the samplers are clocked 0.91 ns after the edge at ss_cold and settle up to 1.5 ns later. Each sample is now read where the pixel's capture register takes it, at the next edge's capture, 0.3 ns before the samplers are clocked again. The same margin is thin in the pixel itself (`signoff/pending`, capture_settle_ss_cold).
