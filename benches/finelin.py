@@ -31,7 +31,8 @@ ARM_AFTER_ENABLE = 0.1e-9
 STOP_AFTER_ARM = 0.15e-9
 # The first STOP of the sweep comes no earlier than this after edge 0, once ARM is high
 EARLIEST_STOP = 0.7e-9
-# The frame ends this many periods after its capture edge, and the next starts this many after that
+# ARM falls this many periods after the last read edge, EN_q falls END_PERIODS later, and the
+# next frame starts OFF_PERIODS after that
 CAPTURE_PERIODS = 1
 END_PERIODS = 1
 OFF_PERIODS = 1
@@ -41,8 +42,8 @@ OFF_PERIODS = 1
 # clock reaches them 0.9 ns after the CLKF edge, so a read 1.9 ns after the edge came too early.
 READ_BEFORE_CLOCK = 0.3e-9
 EDGE_TIME = 50e-12
-# Cap the step at the output grid. About two thirds of the points sit at this cap, and
-# a 100 ps cap moved a coarse-boundary stop to the next code.
+# Cap the step at the output grid. A 100 ps cap moved a coarse-boundary stop to the next code,
+# and through the gate a 200 ps cap moved two codes of twelve.
 TIME_STEP = 50e-12
 MAX_STEP = 50e-12
 # Source impedances: CLKF from the clock generator, EN_q and ARM from flip-flop outputs
@@ -50,7 +51,6 @@ CLOCK_RESISTANCE = 100
 LOGIC_RESISTANCE = 1000
 # The buffered CLKF also clocks the ten other clock pins of pixel_logic, with 12 fF of wire
 CLOCK_LOAD = 30e-15
-GATE_CELLS = ["sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__a21bo_1", "sky130_fd_sc_hd__dlclkp_2"]
 
 Schedule = namedtuple("Schedule", "offset clock starts stops edges falls ends end")
 
