@@ -49,7 +49,7 @@ SCLK now stops while the frame is armed and waiting, and the STOP reaches the li
 | ss_cold | 0cef9d6 | 3 | 2.734 | 0.914 | 0.06 | 0.10 | 2.925 |
 | ff_hot | 0cef9d6 | 30 | 1.930 | 0.446 | 1.45 | 0.10 | 2.775 |
 
-Commit 0cef9d6 reads each sample at the next edge's capture instead of 1.9 ns after the edge, which the run at ss_cold needed (`doc/failures.md`). Before the gate path, finelin at tt gave 0 and 0 on commit 6b99599, with every code ten stops wide. Through the gate, code widths vary by one stop (20 ps) at tt and ff_hot. `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`).
+Commit 0cef9d6 reads each sample at the next edge's capture instead of 1.9 ns after the edge, which the run at ss_cold needed (`doc/failures.md`), and gave the same figures at tt. One mismatch sample at ss_cold (`benches/finelin.py` run by hand on commit 0cef9d6 with the ss_cold header of signoff, MC_MM_SWITCH=1 and seed 2) gave slope_error_pct 0 and dnl_max_lsb 0 at trim code 3. Before the gate path, finelin at tt gave 0 and 0 on commit 6b99599, with every code ten stops wide. Through the gate, code widths vary by one stop (20 ps) at tt and ff_hot. `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`).
 
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
