@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew holdoff-sweep plots clean
+.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew sclk-gate holdoff-sweep plots range-record clean
 
 all: netlist
 
@@ -66,6 +66,14 @@ DELAYS ?= model/pixel_model_delays.svh
 
 range-record:
 	$(PYTHON) benches/range_record.py --delays $(DELAYS)
+# Record the sampler clock gate at ss_cold with the STOP stepped through its setup window, outside the sign-off
+sclk-gate: extracted
+	mkdir -p build/sclk_gate
+	signoff sim benches/sclk_gate.toml sclk_gate --corner ss_cold --samples 0 > build/sclk_gate/run.txt 2>&1; \
+	status=$$?; cat build/sclk_gate/run.txt; \
+	cp build/signoff/suwtof-sclk-gate.sim.sclk_gate/spec/sclk_gate/ss_cold/command.log build/sclk_gate/command.log \
+	&& grep '^|' build/sclk_gate/command.log > build/sclk_gate/table.md && cat build/sclk_gate/table.md || status=1; \
+	exit $$status
 
 # Run the whole sign-off
 signoff: netlist extracted

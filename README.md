@@ -39,6 +39,18 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 
 The model row comes from `signoff sim signoff/suwtof.toml model` runs of commit 0e38ef0 at each corner, outside a `.ci/run`, and its delays are listed in `doc/datasheet.md`. The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
+### Sampler clock gated by the STOP
+
+SCLK now stops while the frame is armed and waiting, and the STOP reaches the line through stop_delay. The figures below come from `signoff sim` runs of one bench at one corner, not from a `.ci/run`. The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`, on commit 50231f7) gives power_mw 0.533 (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.491 mW), which meets the power row, and stop_error_lsb 0.15 with codes 70, 71 and 821 and a latency of 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. It also gives 0.776 mW while the frame is off and 28.0 pJ for a hit (`doc/datasheet.md`). finelin runs through the same gate path (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`):
+
+| Corner | Commit | Trim code | STOP to tap 1 (ns) | CLKF to sampler clock (ns) | slope_error_pct | dnl_max_lsb | line_clear_ns |
+|---|---|---|---|---|---|---|---|
+| tt | bc8a8d6 | 15 | 2.220 | 0.556 | 1.45 | 0.10 | 2.775 |
+| ss_cold | 0cef9d6 | 3 | 2.734 | 0.914 | 0.06 | 0.10 | 2.925 |
+| ff_hot | 0cef9d6 | 30 | 1.930 | 0.446 | 1.45 | 0.10 | 2.775 |
+
+Commit 0cef9d6 reads each sample at the next edge's capture instead of 1.9 ns after the edge, which the run at ss_cold needed (`doc/failures.md`), and gave the same figures at tt. One mismatch sample at ss_cold (`benches/finelin.py` run by hand on commit 0cef9d6 with the ss_cold header of signoff, MC_MM_SWITCH=1 and seed 2) gave slope_error_pct 0 and dnl_max_lsb 0 at trim code 3. Before the gate path, finelin at tt gave 0 and 0 on commit 6b99599, with every code ten stops wide. Through the gate, code widths vary by one stop (20 ps) at tt and ff_hot. `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`).
+
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
 ## Set-up
@@ -52,19 +64,19 @@ make pixel    # synthesise pixel_logic, draw and extract the fine TDC, then simu
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make crossings` and `make clkc-skew` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
+`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
+| `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, stop_delay, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
 | `layout/` | the klayout.db script that draws the fine TDC, the finger merge and coupling reduction of its extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
 | `model/` | the timed SystemVerilog model of the whole pixel around pixel_logic and tof_decode, and its ideal delays |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`, written to `build/logic/`) |
-| `benches/` | ngspice decks (aqc, holdoff, trim, startup), command benches (finelin, pixel, model, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, full range of the model), the APD bench model, the early power deck of pixel_logic |
-| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode |
+| `benches/` | ngspice decks (aqc, holdoff, hold-off sweep, trim, startup), command benches (finelin, pixel, model, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate, full range of the model, datasheet plots), the APD bench model, the early power deck of pixel_logic |
+| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode, the model's block delays, the sampler clock pulses of the gate record, the hold-off sweep and the datasheet curves |
 | `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
 | `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures |
@@ -80,9 +92,9 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | startup (two supply ramps) | suwtof | 3 | a few seconds | |
 | trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | `signoff sim signoff/fine_tdc.toml trim --corner tt` |
 | trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | |
-| finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
-| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | `signoff sim signoff/suwtof.toml pixel --corner tt` |
+| finelin (trim search and 121 frames of 10, 12 or 14 ns through the sampler clock gate) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt on commit 67f4280 with 8 or 10 ns frames; 1408 s at tt on commit bc8a8d6, against 969 s on commit 6b99599 measured the same day | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
+| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt on commit 67f4280; 959 s on commit 50231f7, on the day that gave 969 s for finelin on commit 6b99599 | `signoff sim signoff/suwtof.toml pixel --corner tt` |
 | logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 7.2 s | `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0, while other benches of the project ran |
 | model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | 330 s at tt, 408 s at ss_cold, 298 s at ff_hot | `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, one run at a time, while other benches of the project ran on the machine |
 
-Added up, the benches came to about 3.2 CPU hours (11,600 s) one run at a time before the model bench, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The model bench adds about 1,040 s at its three corners, and its planted fault about as much again. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes.
+CPU_PARAGRAPH

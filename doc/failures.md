@@ -129,3 +129,20 @@ With all three cuts (frames that end after the capture, grounded couplings, fram
 **STOP cleared right after the first edge.** At ss_cold, with ARM falling 0.3 ns after the expected first edge, 4 of 20 transistor frames gave no hit. The STOP's clear reached tap 1 about 1.0 ns after the CLKF edge, as soon as the sampler clock (0.58 ns) and the aperture offset (0.43 ns) did, so the first edge's sample missed tap 1. pixel_logic drops ARM only at the capture, one edge later, and the bench now does the same.
 
 **DET just after ARM.** At ss_cold a photon whose DET rose 0.08 ns after ARM crossed half supply gave no STOP on the transistors, because the stop latch's master had not yet followed ARM, while the model, which takes ARM as rising exactly at t = 0, counted it. The bench keeps DET at least 0.3 ns after ARM.
+**Sampler clock gate search missed the decision.** The first search for the gate's decision placed the STOP from 0.6 ns before to 0.1 ns after the CLKF source edge, and every step released its first pulse at the same edge. At ss_cold the buffered CLKF reaches the gate about 0.3 ns after the source edge, so the gate decides 140 ps after it. The search now runs from 0.3 ns before to 0.7 ns after the edge.
+
+**First-pulse rule too strict in the gate record.** The record first required that the first pulse after every STOP read tap 1 low, and 28 of 51 steps failed. Those were whole pulses at the next edge, where a STOP 140 ps after the CLKF edge reaches tap 1 just as the samplers are clocked, which is an ordinary sample with m = 1. Only a pulse that the gate releases late or narrow must find tap 1 low, and the record now checks that.
+
+**Gate and spine delay with their loads.** The first sizing deck for stop_delay drove the CLKF buffer with no other load, and gave 0.51 ns from CLKF to the spine at ss_cold. With the ten other clock pins of pixel_logic and 12 fF of wire on the buffered CLKF, and 5 fF on SCLK, that path takes 0.89 ns, and 0.91 ns in the finelin bench. The delay needed at ff_hot rose from 0.97 to 1.11 ns, still under the 1.34 ns of stop_delay.
+
+**Breakpoints of non-linearized runs.** Without `linearize`, wrdata writes a breakpoint twice at the same time, and the reader refused it. The gate record reads such files with the repeated point dropped, and every other run still refuses time that does not rise.
+
+**ARM falling at the last read edge.** In a 12-frame cut of the finelin sweep at tt, letting ARM and the STOP fall 0.4 ns after the last read edge instead of one period later saved 29% of the CPU time but moved one code (25 to 24). The line then starts to clear while the samplers of that edge are still settling. The pixel captures one edge later, and finelin keeps that.
+
+**Larger time step and Gear integration with the gated clock.** In the same cut, a 200 ps cap on the time step saved 12% and moved two of the twelve codes, and Gear integration took 12% more CPU time and moved one. Both were dropped.
+
+**finelin time-out.** The first finelin run through the gate path did not finish within its 20-minute time-out at tt. Its frames are 12 and 14 ns against 8 and 10 ns before, because the STOP reaches tap 1 1.6 ns later and the frame holds the capture edge and a period with SCLK stopped before EN_q falls. The time-out is now 45 minutes.
+
+**No whole coarse step in the finelin sweep through the gate.** The first finelin run through the gate path at tt read every stop (codes 16 to 28, slope and DNL not computed), but the first coarse boundary fell 0.74 ns into the sweep, so the sweep held no whole coarse step. The sweep start had assumed that the samplers decide about 0.2 ns after the clock source edge, while through the CLKF buffer, the clock gate and the spine they are clocked 0.56 ns after the CLKF edge at tt and about 0.9 ns at ss_cold. The trim search now sends one CLKF pulse through the gate after the line has run and times the spine, and the sweep start and the last read edge follow from that time.
+
+**Sampler read too early at ss_cold.** finelin at ss_cold through the gate path stopped on a sampler output between the rails. The samples were read 1.9 ns after the CLKF edge, as when SCLK came from a source, but through the gate the samplers are clocked 0.91 ns after the edge at ss_cold and settle up to 1.5 ns later. Each sample is now read where the pixel's capture register takes it, at the next edge's capture, 0.3 ns before the samplers are clocked again. The same margin is thin in the pixel itself (`signoff/pending`, capture_settle_ss_cold).
