@@ -13,46 +13,28 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import linearity, ngspice, trim  # noqa: E402
 
 PERIOD = 2e-9
-# Edge 0 of the first frame, with two flush edges of the running sampler clock ahead of it
-ORIGIN = 5e-9
+ORIGIN = 4e-9
 STOPS = 121
 STOP_STEP = 20e-12
-# A STOP that reaches tap 1 less than this before the samplers are clocked may be caught only
-# by the next edge
-CAPTURE_GUARD = 0.2e-9
-# The first coarse boundary falls this far into the sweep, so that it holds a whole coarse step
-BOUNDARY_INTO_SWEEP = 0.3e-9
-# The trim search sends one CLKF pulse through the gate at this time, after the line has run,
-# to find when the samplers are clocked
-CLOCK_PROBE = 8e-9
-# EN_q, ARM and the STOP's fall follow CLKF edges by a flip-flop's clock to Q and a gate or two
-LAUNCH = 0.4e-9
-ARM_AFTER_ENABLE = 0.1e-9
-STOP_AFTER_ARM = 0.15e-9
-# The first STOP of the sweep comes no earlier than this after edge 0, once ARM is high
-EARLIEST_STOP = 0.7e-9
-# ARM falls this many periods after the last read edge, EN_q falls END_PERIODS later, and the
-# next frame starts OFF_PERIODS after that
-CAPTURE_PERIODS = 1
-END_PERIODS = 1
-OFF_PERIODS = 1
-# Read each sample where the pixel's capture register takes it, at the next CLKF edge through the
-# CLKF buffer and a clock gate, taken here as the sampler clock less 0.3 ns for the spine. The
-# extracted samplers settle up to about 1.5 ns after their clock at ss_cold, where the gated
-# clock reaches them 0.9 ns after the CLKF edge, so a read 1.9 ns after the edge came too early.
-READ_BEFORE_CLOCK = 0.3e-9
+EDGES = 4
+# A STOP that reaches tap 1 less than this before a clock edge may be caught only by the next edge
+CAPTURE_GUARD = 0.3e-9
+# The STOP falls this long after the last clock edge that can catch it; the samplers decide
+# about 0.2 ns after the clock source edge, and the fall takes the input latency to reach tap 1
+FALL_AFTER_EDGE = 0.3e-9
+# Each frame ends two periods after its capture edge, which leaves 3.7 ns from the STOP fall
+# for the line to clear (2.7 ns at every corner once trimmed)
+CLEAR_PERIODS = 2
+# Read each sampler 0.1 ns before the next clock edge, where the pixel's capture register takes it.
+# The extracted samplers settle up to about 1.5 ns after the clock edge at ss_cold.
+READ_DELAY = 1.9e-9
 EDGE_TIME = 50e-12
-# Cap the step at the output grid. A 100 ps cap moved a coarse-boundary stop to the next code,
-# and through the gate a 200 ps cap moved two codes of twelve.
+# Cap the step at the output grid. About two thirds of the points sit at this cap, and
+# a 100 ps cap moved a coarse-boundary stop to the next code.
 TIME_STEP = 50e-12
 MAX_STEP = 50e-12
-# Source impedances: CLKF from the clock generator, EN_q and ARM from flip-flop outputs
-CLOCK_RESISTANCE = 100
-LOGIC_RESISTANCE = 1000
-# The buffered CLKF also clocks the ten other clock pins of pixel_logic, with 12 fF of wire
-CLOCK_LOAD = 30e-15
 
-Schedule = namedtuple("Schedule", "offset clock starts stops edges falls ends end")
+Schedule = namedtuple("Schedule", "offset starts stops edges falls end")
 
 
 def environment():
@@ -65,113 +47,51 @@ def environment():
     return header, netlist, folder, vdd
 
 
-def schedule(latency, clock, relative=None):
-    """Start, STOP time, last read edge, STOP fall and EN_q fall of every frame.
+def schedule(latency):
+    """Start, STOP time, capture edge and STOP fall of every frame.
 
-    latency runs from the STOP to tap 1 through stop_delay, and clock from a CLKF source edge
-    to the sampler clock at the spine. The STOP moves 20 ps later in each frame, from where
-    the first coarse boundary falls BOUNDARY_INTO_SWEEP into the sweep. The last read edge is
-    the first whose sampler clock comes at least CAPTURE_GUARD after the STOP reaches tap 1,
-    so the edge before it is read too. ARM falls after the edge that follows it, where the
-    pixel captures, and the STOP with it. EN_q falls END_PERIODS later and rises OFF_PERIODS
-    after that, at edge 0 of the next frame. Other STOP times after edge 0 can be given in
-    relative.
+    The STOP moves 20 ps later in each frame, from where the first coarse boundary falls
+    about 0.3 ns into the sweep, since the samplers decide about 0.2 ns after the clock
+    source edge. The capture edge is the first at least CAPTURE_GUARD after the STOP
+    reaches tap 1, so the edge before it is read too for a STOP that arrives just before
+    an edge. Clock edge 0 opens every frame.
     """
-    if not clock > 0:
-        raise ValueError(f"CLKF to sampler clock delay {clock} s is not positive")
-    if not latency > 0:
-        raise ValueError(f"STOP to tap 1 latency {latency} s is not positive")
-    if relative is None:
-        offset = (clock - BOUNDARY_INTO_SWEEP - latency) % PERIOD
-        if offset < EARLIEST_STOP:
-            offset += PERIOD
-        relative = offset + STOP_STEP * np.arange(STOPS)
-    relative = np.asarray(relative, dtype=float)
-    if relative.ndim != 1 or relative.size < 1 or np.min(relative) < EARLIEST_STOP:
-        raise ValueError(f"every STOP must come at least {EARLIEST_STOP * 1e9:.1f} ns after edge 0")
-    edges = np.ceil((relative + latency + CAPTURE_GUARD - clock) / PERIOD - 1e-9).astype(int)
-    if np.any(edges < 1):
-        raise ValueError("a STOP reaches tap 1 before the first counted edge")
-    lengths = (edges + CAPTURE_PERIODS + END_PERIODS + OFF_PERIODS) * PERIOD
+    offset = max(PERIOD - latency - 0.1e-9, 0.2e-9)
+    relative = offset + STOP_STEP * np.arange(STOPS)
+    edges = np.ceil((relative + latency + CAPTURE_GUARD) / PERIOD - 1e-9).astype(int)
+    if np.any(edges < 1) or np.any(edges > EDGES - 1):
+        raise ValueError("a STOP reaches tap 1 outside the read edges of its frame")
+    lengths = (edges + CLEAR_PERIODS) * PERIOD
     starts = ORIGIN + np.concatenate([[0.0], np.cumsum(lengths[:-1])])
-    captures = starts + (edges + CAPTURE_PERIODS) * PERIOD
-    falls = captures + LAUNCH + STOP_AFTER_ARM
-    ends = captures + END_PERIODS * PERIOD + LAUNCH
-    return Schedule(relative[0], clock, starts, starts + relative, edges, falls, ends, starts[-1] + lengths[-1])
-
-
-def pwl(name, node, transitions, low="0", high="{vdd}"):
-    """PWL source from a low start through (time, rising) transitions of EDGE_TIME."""
-    points = [f"0 {low}"]
-    for time, rising in transitions:
-        before, after = (low, high) if rising else (high, low)
-        points.append(f"{time:.6e} {before} {time + EDGE_TIME:.6e} {after}")
-    return f"{name} {node} 0 PWL(" + " ".join(points) + ")"
+    falls = starts + edges * PERIOD + FALL_AFTER_EDGE
+    return Schedule(offset, starts, starts + relative, edges, falls, starts[-1] + lengths[-1])
 
 
 def stop_source(plan):
-    """PWL STOP: high at each frame's stop time, low again once ARM has fallen after the capture."""
-    transitions = []
+    """PWL STOP: high at each frame's stop time, low again once its capture edge has passed."""
+    points = ["0 0"]
     for rise, fall in zip(plan.stops, plan.falls):
-        transitions += [(rise, True), (fall, False)]
-    return pwl("VSTOP", "stop_src", transitions)
+        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}}")
+        points.append(f"{fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
+    return "VSTOP stop_src 0 PWL(" + " ".join(points) + ")"
 
 
-def enable_transitions(plan):
-    """EN_q rises after edge 0 of every frame and falls at its end."""
-    transitions = []
-    for start, end in zip(plan.starts, plan.ends):
-        transitions += [(start + LAUNCH, True), (end, False)]
-    return transitions
+def clock_edges(plan):
+    """Rising SCLK edges of every frame: the frame start, and each edge up to the last that can catch the STOP."""
+    return [start + edge * PERIOD for start, last in zip(plan.starts, plan.edges) for edge in range(last + 1)]
 
 
-def arm_transitions(plan):
-    """ARM rises after EN_q and falls after the capture edge."""
-    transitions = []
-    for start, fall in zip(plan.starts, plan.falls):
-        transitions += [(start + LAUNCH + ARM_AFTER_ENABLE, True), (fall - STOP_AFTER_ARM, False)]
-    return transitions
+def sclk_source(plan):
+    """500 MHz SCLK, gated off after the edge that catches the STOP, as the pixel gates it after the capture.
 
-
-def gate_sources(plan):
-    """CLKF, EN_q and ARM, and the pixel's sampler clock gate between them and the fine TDC.
-
-    CLKF runs throughout with edges on ORIGIN. SCLK is the gate's output, so it runs while
-    EN_q is low, stops while the frame is armed and waiting, and runs from the STOP until ARM
-    falls after the capture.
+    Edge 0 of the next frame is the first after the line reset, so it still flushes the samplers.
+    The samplers hold their outputs while SCLK is low, so later read instants see the capture.
     """
-    first = ORIGIN % PERIOD or PERIOD
-    high = PERIOD / 2 - EDGE_TIME
-    clock = f"VCLKF clkf_src 0 PULSE(0 {{vdd}} {first:.4e} {EDGE_TIME:.4e} {EDGE_TIME:.4e} {high:.4e} {PERIOD:.4e})"
-    return gate_path(clock, pwl("VENQ", "enq_src", enable_transitions(plan)), pwl("VARM", "arm_src", arm_transitions(plan)))
-
-
-def probe_sources():
-    """The gate path with one CLKF pulse at CLOCK_PROBE and EN_q low, for the trim search."""
-    clock = pwl("VCLKF", "clkf_src", [(CLOCK_PROBE, True), (CLOCK_PROBE + PERIOD / 2 - EDGE_TIME, False)])
-    return gate_path(clock, "VENQ enq_src 0 0", "VARM arm_src 0 0")
-
-
-def gate_path(clock, enable, arm):
-    return "\n".join([
-        "* CLKF from the clock generator",
-        clock,
-        f"RCLKF clkf_src clkf {CLOCK_RESISTANCE}",
-        "",
-        "* EN_q and ARM from pixel_logic's flip-flops",
-        enable,
-        f"RENQ enq_src enq {LOGIC_RESISTANCE}",
-        arm,
-        f"RARM arm_src arm {LOGIC_RESISTANCE}",
-        "",
-        "* Sampler clock gate of pixel_logic",
-        "XCLKF_BUFFER clkf 0 0 vdd vdd clkf_buffered sky130_fd_sc_hd__clkbuf_2",
-        f"CCLKF_LOAD clkf_buffered 0 {CLOCK_LOAD * 1e15:.0f}f",
-        "XENABLE stop arm enq 0 0 vdd vdd sampler_enable sky130_fd_sc_hd__a21bo_1",
-        "CENABLE_WIRE sampler_enable 0 2f",
-        "XGATE clkf_buffered sampler_enable 0 0 vdd vdd sclk sky130_fd_sc_hd__dlclkp_2",
-        "CSCLK_WIRE sclk 0 5f",
-    ])
+    points = ["0 0"]
+    for rise in clock_edges(plan):
+        fall = rise + PERIOD / 2
+        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {{vdd}} {fall:.6e} {{vdd}} {fall + EDGE_TIME:.6e} 0")
+    return "VSCLK sclk_src 0 PWL(" + " ".join(points) + ")"
 
 
 def sweep_control(length):
@@ -185,7 +105,7 @@ wrdata sweep.txt {outputs} v(xdut.tap0) v(xdut.tap11)
 
 
 def sweep(header, netlist, folder, code, plan):
-    body = trim.fine_tdc_body(code, stop_source(plan), gate_sources(plan), delayed=True, sclk_resistor=False)
+    body = trim.fine_tdc_body(code, stop_source(plan), sclk_source(plan))
     control = sweep_control(plan.end)
     text = ngspice.deck("suwtof fine TDC linearity sweep", [header, netlist], body + "\n\n.options klu", control)
     ngspice.log(f"finelin: sweeping {STOPS} stops at code {code}")
@@ -231,10 +151,8 @@ def decode_frames(time, values, vdd, plan):
         if np.any(idle < 0.8 * vdd):
             raise linearity.DecodeError(f"frame {frame}: the line has not cleared at the frame start")
 
-        # Read each sample at the next edge's capture, up to the last edge that can catch the STOP
-        read = start + PERIOD + plan.clock - READ_BEFORE_CLOCK
-        levels = np.array([sample(time, values[:, :10], read + edge * PERIOD)
-                           for edge in range(plan.edges[frame] + 1)])
+        # Read each sampler output just before the next edge
+        levels = np.array([sample(time, values[:, :10], start + edge * PERIOD + READ_DELAY) for edge in range(EDGES)])
         samples = linearity.bits(levels, vdd)
         if samples[0].any():
             raise linearity.DecodeError(f"frame {frame}: samplers hold ones at the frame start")
@@ -247,14 +165,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Trim search
-    (code, line, latency), output = trim.search_run(header, netlist, folder / "search", stop_length="11n",
-                                                    delayed=True, sclk_source=probe_sources())
-    clock = trim.spine_rise(output) - CLOCK_PROBE
-    ngspice.log(f"finelin: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps, "
-                f"sampler clock {clock * 1e12:.1f} ps")
+    code, line, latency = trim.search(header, netlist, folder / "search")
+    ngspice.log(f"finelin: code {code}, line {line * 1e9:.4f} ns, latency {latency * 1e12:.1f} ps")
 
     # Sweep and decode
-    plan = schedule(latency, clock)
+    plan = schedule(latency)
     time, values = sweep(header, netlist, folder, code, plan)
     codes = decode_frames(time, values, vdd, plan)
     clears = clear_times(time, values, plan, vdd)
@@ -270,8 +185,6 @@ def main():
     for name, value in [
         ("trim_code", code),
         ("line_delay_ns", line * 1e9),
-        ("stop_latency_ns", latency * 1e9),
-        ("sampler_clock_ns", clock * 1e9),
         ("stage_delay_ps", line / 10 * 1e12),
         ("slope_full_error_pct", full),
         ("slope_coarse_error_pct", coarse),

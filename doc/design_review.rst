@@ -145,3 +145,48 @@ The whole pixel was run on transistors at tt and its project read against the pl
      - The hold-off is exponential in VHOLD, and nothing told a user which VHOLD gives 5 ns at a given corner.
      - The datasheet gives the hold-off against VHOLD at the three corners, with the VHOLD for 3.5 ns and 5 ns at each.
      - Not built yet (``signoff/pending``, holdoff_sweep).
+
+Review of the drawn core
+------------------------
+
+The project was read against the plan after the fine TDC was drawn and judged extracted, a clean-clone ``.ci/run`` was run, and the armed pixel was simulated at tt with its supplies split. Six more cases came out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 40 30 30
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - serious
+     - The pixel drew 1.080 mW at tt on the drawn core, because the ten samplers, their spine and clock buffer ran at 500 MHz through the whole armed frame.
+     - SCLK runs while the frame is off and from the STOP to the capture, and stops while the frame is armed and waiting. pixel_logic takes STOP and gates SCLK through a kit clock gate.
+     - Row power at tt, with the pixel bench printing the front end, the fine TDC and pixel_logic beside the total. ``signoff sim signoff/suwtof.toml pixel --corner tt`` on commit 50231f7 gave 0.533 mW (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.491 mW on the synthesised netlist). The routed pixel_logic is not in the pixel bench yet (``signoff/pending``, routed_logic_in_pixel).
+   * - U2
+     - serious
+     - A latch clock gate whose enable lands in its setup window can release a late pulse anywhere in the 1 ns high phase, which would sample tap 1 high one edge early or leave a sampler between the rails.
+     - ``circuit/stop_delay.sp`` delays the STOP's rising edge ahead of the line by more than the enable path, the setup window, the whole high phase, the gate and the spine, sized at ff_hot, and passes the falling edge at once so the line still clears.
+     - ``make sclk-gate`` steps the STOP through the gate's setup window in 1 ps steps at ss_cold on the extracted fine TDC, and every late or narrow pulse found tap 1 low (``doc/crossings.md``). The model bench takes twenty photons through the same gate cells, stop_delay and the extracted fine TDC at every corner. finelin through the gate path is not in the sign-off, because it made each finelin run about 45% dearer (``signoff/pending``, finelin_gate_path).
+   * - U3
+     - serious
+     - Both trim rows hold only for a fixed load of 18.17 to 18.94 units of the step, and load that is not MIM moves that figure by about 0.3 of itself over the corners. About 14 of the third attempt's 17.7 units were not MIM.
+     - Everything that is not MIM kept to about 2 units at every corner, or made to cancel through the bias over the sign-off corners, tested first on a short drawn chain.
+     - Not built yet: the fourth trim attempt (``signoff/pending``, trim rows).
+   * - U4
+     - serious
+     - Reaching 200 ps with two codes to spare at each end needs a mid-span spread of at most 2.31 between ss_cold and ff_hot, and a load mostly of MIM widens the spread.
+     - Spread target 2.3, with a ramp current that follows the MIM corner or a bias whose current and threshold spread at most about 1.78 times.
+     - Not built yet: the fourth trim attempt. The trim bench prints stage_mid_ps and code_200ps at every corner.
+   * - U5
+     - serious
+     - With the model, the flow, the model fault and the routed logic added, the sign-off run would pass 4.3 CPU hours, while two cores give 4.0 in 120 minutes.
+     - Each addition measured before it lands, finelin made cheaper, the whole run held to 3.3 CPU hours, and a clean-clone ``.ci/run`` held to two cores recorded.
+     - The CPU table in ``README.md``. The whole run is not yet within 3.3 CPU hours and the two-core ``.ci/run`` is not recorded (``signoff/pending``, cpu_budget).
+   * - U6
+     - minor
+     - STOP was missing from pixel_logic's ports, and with SCLK stopped while armed only the flush while the frame is off keeps stale samples out.
+     - STOP is a port of pixel_logic. The flush keeps the samplers at zero until the STOP starts the clock.
+     - pixel_logic's STOP port, wired in ``circuit/pixel.sp``. The pixel bench, whose later frames each follow a hit. The RTL test in ``tests/rtl/pixel_tb.sv`` and the logic bench's held-samples case, which check that every frame after a hit decodes.
