@@ -176,6 +176,10 @@ def main():
     relative = plan.stops - plan.starts
     ngspice.log("finelin: codes " + " ".join(str(value) for value in codes))
 
+    # Keep the transfer curve for the datasheet plot
+    rows = "".join(f"{stop * 1e12:.3f} {code}\n" for stop, code in zip(relative, codes))
+    (folder / "transfer.txt").write_text("# STOP time after the frame start (ps), code\n" + rows)
+
     # Slope and DNL
     edges = linearity.transitions(relative, codes)
     full = linearity.slope_error_pct(linearity.slope(edges))

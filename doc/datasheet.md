@@ -38,9 +38,36 @@ The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic
 
 tof_decode runs after the frame from its own clock RCLK. It copies A, B, PH, Q and HIT while START is high, and raises READY within 16383 RCLK cycles after START falls. With HIT low it gives TOF = 262143 (all ones) and ERR low.
 
+## Timing
+
+| Parameter | Value |
+|---|---|
+| CLKF | 500 MHz, the sampler and register clock |
+| CLKC | 250 MHz, each edge within 150 ps of a CLKF rising edge |
+| EN launch | 0.3 to 1.5 ns after a CLKF rising edge |
+| Frame-off time | at least 8 ns with EN low, so the line and the samplers clear |
+| RST_N release | at least three CLKF cycles before the first EN |
+| Photon to STOP at tap 1 (L) | about 1.8 ns at tt, found by calibration at each corner; it includes stop_delay |
+| Range | 20 us from t = 0 (16383 coarse steps of 2 ns cover 32.8 us) |
+| RCLK | 50 MHz, from the flow's timing of tof_decode |
+| Decode | READY within 16383 RCLK cycles after START falls |
+
 ## Use
 
 Hold RST_N low at power-up and release it at least three CLKF cycles before the first EN. Launch EN 0.3 to 1.5 ns after a CLKF rising edge. Choose the trim code at each corner for a line delay of 2.0 ns, and choose L from two calibration frames with photons 100 ps apart (12.13 and 12.23 ns): L is the mean of (TOF - 0.5) x 200 ps less the photon time. That bounds the error of an ideal TDC at 162.25 ns to 0.75 LSB.
+
+### Hold-off setting
+
+The hold-off grows about exponentially with VHOLD and moves strongly with the corner, so set VHOLD for the process, supply and temperature at which the array runs. The table gives the VHOLD for a hold-off of 3.5 ns and of 5 ns at each sign-off corner, interpolated on the logarithm of the hold-off between the points of a sweep in 0.05 V steps (`make holdoff-sweep` on commit 0493c5a, schematic, with the APD bench model, the AQC and its load).
+
+| Corner | At 0 V (ns) | At 0.9 V (ns) | VHOLD for 3.5 ns (V) | VHOLD for 5 ns (V) |
+|---|---|---|---|---|
+| tt | 1.01 | 88.1 | 0.461 | 0.525 |
+| ss_cold | 2.10 | 2500 | 0.147 | 0.215 |
+| ff_hot | 0.63 | 8.39 | 0.763 | 0.824 |
+
+![Hold-off against VHOLD](holdoff_vhold.png)
+
 
 ## Results
 
@@ -58,6 +85,27 @@ The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt` on co
 | All | 0.533 | 0.776 | 28.0 |
 
 Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The logic's share is small, because the capture registers switch once and the banks stop counting after the capture. The frame-off power is 0.24 mW above the armed power, although the banks are held in reset, because SCLK then clocks the ten samplers and their spine at 500 MHz. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.533 a + 0.776 (1 - a) mW plus 28 pJ times r.
+
+### Curves
+
+The plots are written by `make plots` from bench runs at the three sign-off corners (`benches/plots.py`, committed with the PNGs it writes). The runs behind each are named in its caption.
+
+![Stage delay against trim code](trim_codes.png)
+
+Stage delay against trim code on the extracted fine TDC (`signoff sim signoff/suwtof.toml trim --corner CORNER` on commit 0493c5a). 200 ps lies inside the span at every corner, at codes 15, 3 and 30.
+
+![AQC sequence](aqc_sequence.png)
+
+The front end after one photon at VHOLD = 0 V, schematic (`signoff sim signoff/suwtof.toml aqc --corner CORNER` on commit 0493c5a). The avalanche lifts the anode, DET and STOP rise, the hold-off starts RST, and RST brings the anode back below 0.15 V.
+
+![Fine TDC transfer and DNL](fine_transfer.png)
+
+Code against STOP time for the 121 stops of the finelin sweep, 20 ps apart, and the DNL of each whole code, on the extracted fine TDC at the trim code of each corner (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0` on the tree of commit TRANSFER_COMMIT, without mismatch). The 20 ps step sets the DNL's resolution to 0.1 LSB. These sweeps drive the fine TDC's SCLK from a source, not through the pixel's clock gate.
+
+![Fine TDC layout](fine_tdc_layout.png)
+
+The drawn fine TDC, 380.2 by 91.0 um (`make layout-png`).
+
 
 ## Timed model
 
@@ -105,4 +153,4 @@ The design follows the 0.18 um pixel described in "High precision pixel readout 
 
 ## Limits of this cut
 
-The figures are from the schematics, with estimated wire loads. The fine TDC is not drawn yet. The delay spread over the corners is wider than the trim span, so trim_range misses at ff_hot and trim_step at ss_cold, and the open items are listed in `signoff/pending`.
+The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. pixel_logic does not yet close its timing at the kit's slow Liberty corner, and the pixel bench does not yet take the routed pixel_logic. Every open item is listed in `signoff/pending` with its best figure.
