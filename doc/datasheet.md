@@ -100,7 +100,7 @@ The front end after one photon at VHOLD = 0 V, schematic (`signoff sim signoff/s
 
 ![Fine TDC transfer and DNL](fine_transfer.png)
 
-Code against STOP time for the 121 stops of the finelin sweep, 20 ps apart, and the DNL of each whole code, on the extracted fine TDC at the trim code of each corner (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0` on the tree of commit TRANSFER_COMMIT, without mismatch). The 20 ps step sets the DNL's resolution to 0.1 LSB. These sweeps drive the fine TDC's SCLK from a source, not through the pixel's clock gate.
+Code against STOP time for the 121 stops of the finelin sweep, 20 ps apart, and the DNL of each whole code, on the extracted fine TDC at the trim code of each corner (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0` on the tree of commit 32c88df, without mismatch). The 20 ps step sets the DNL's resolution to 0.1 LSB. These sweeps drive the fine TDC's SCLK from a source, not through the pixel's clock gate.
 
 ![Fine TDC layout](fine_tdc_layout.png)
 
