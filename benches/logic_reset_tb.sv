@@ -83,10 +83,13 @@ module logic_reset_tb;
       #0.5 check("frame-off time after release", 1);
     end
 
-    // A frame with a hit, taps 1 to 4 high in the sample of edge 3
+    // A frame with a hit: a STOP after edge 2 starts the sampler clock, and taps
+    // 1 to 4 are high in the sample of edge 4
     @(posedge CLKF);
     #0.3 EN = 1'b1;
-    repeat (4) @(posedge CLKF);
+    repeat (2) @(posedge CLKF);
+    #0.3 STOP = 1'b1;
+    repeat (2) @(posedge CLKF);
     force Q = 10'h00f;
     repeat (2) @(posedge CLKF);
     #0.3 EN = 1'b0;

@@ -130,7 +130,9 @@ module logic_tb;
     end
   end
 
-  // Bank activity from the capture to the end of the frame, compared mid-cycle
+  // Bank activity from the capture to the end of the frame, compared halfway
+  // through each CLKF low phase, after the bank that opens on the falling edge
+  // has settled
   int          bank_toggles = 0;
   logic [27:0] last_banks = '0;
   logic [27:0] bank_change;
@@ -138,6 +140,7 @@ module logic_tb;
   // Take the change into a variable first, because Icarus miscounts $countones
   // of an expression with a concatenation
   always @(negedge CLKF) begin
+    #(PERIOD / 4.0);
     bank_change = {pixel.bank_a, pixel.bank_b} ^ last_banks;
     if (HIT === 1'b1 && pixel.enable_q === 1'b1) bank_toggles += $countones(bank_change);
     last_banks = {pixel.bank_a, pixel.bank_b};

@@ -26,12 +26,13 @@ def kit_models():
     return models
 
 
-def run_bench(top, sources, workdir):
+def run_bench(top, sources, workdir, parameters=None):
     """Compile and run one testbench, and return its output."""
     binary = workdir / f"{top}.vvp"
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", top, "-o", str(binary)]
+    command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     command += [str(source) for source in sources]
-    print(f"compiling {top}", file=sys.stderr)
+    print(f"compiling {top} {parameters or ''}", file=sys.stderr)
     compiled = subprocess.run(command, capture_output=True, text=True)
     if compiled.returncode != 0:
         raise RuntimeError(f"{top} did not compile:\n{compiled.stderr}")
@@ -86,6 +87,15 @@ PLANTED = {
 def test_bench_passes(top, tmp_path):
     output = run_bench(top, bench_sources(top), tmp_path)
     assert verdict(output, top), output[-2000:]
+
+
+# STOP to tap 1 through the rising-edge delay ahead of the line: shorter than
+# a CLKF period, and longer than one
+@pytest.mark.parametrize("tap1_delay", [1.2, 3.0])
+def test_pixel_bench_at_line_delays(tap1_delay, tmp_path):
+    output = run_bench("pixel_tb", bench_sources("pixel_tb"), tmp_path, {"TAP1_DELAY": tap1_delay})
+    assert f"STOP to tap 1: {tap1_delay:.2f} ns" in output
+    assert verdict(output, "pixel_tb"), output[-2000:]
 
 
 @pytest.mark.parametrize("top", sorted(PLANTED))

@@ -3,6 +3,9 @@
 
 module pixel_tb;
 
+  // STOP to tap 1, through the rising-edge delay ahead of the line
+  parameter real TAP1_DELAY = 1.5;
+
   localparam real CLKF_HALF   = 1.0;
   localparam real LAUNCH      = 0.1;
   localparam real STAGE       = 0.2;
@@ -48,11 +51,19 @@ module pixel_tb;
   always @(ARM)
     if (ARM !== 1'b1) STOP = 1'b0;
 
-  // Fine line and samplers
+  // Rising-edge delay ahead of the line, then the line. Falling edges pass
+  // fast, so the line clears as soon as the STOP falls.
+  localparam real CLEAR = 0.02;
+
+  logic        stop_late;
+  logic        line_in;
   logic [10:1] taps;
 
+  assign #(TAP1_DELAY - STAGE) stop_late = STOP;
+  assign line_in = STOP & stop_late;
+
   for (genvar i = 1; i <= 10; i++) begin : line
-    assign #(STAGE * i) taps[i] = STOP;
+    assign #(STAGE * i, CLEAR * i) taps[i] = line_in;
   end
 
   real hold_until = 0.0;
@@ -68,7 +79,46 @@ module pixel_tb;
   logic [10:1] first_sample;
 
   int   sclk_count = 0;
+  real  sclk_last = -1.0;
   logic hit_before;
+
+  // Sampler clock of the running frame, edge by edge
+  real stop_time = 1.0e12;
+  int  frame_last_edge = 0;
+  bit  sclk_checking = 0;
+  int  sclk_pulses_off = 0, sclk_pulses_run = 0, sclk_edges_idle = 0;
+
+  always @(posedge CLKF) begin
+    real   now;
+    int    k;
+    bit    pulsed, expected;
+    string phase;
+
+    now = $realtime;
+    #0.01;
+    if (sclk_checking) begin
+      pulsed = (sclk_last == now);
+      k = $rtoi($floor((now - edge0) / (2.0 * CLKF_HALF) + 0.5));
+      if (!frame_on || k <= 0 || k > frame_last_edge) begin
+        phase    = "with the frame off";
+        expected = 1;
+      end else if (stop_time < now && (first_edge < 0 || k <= first_edge + 1)) begin
+        phase    = "from the STOP to the capture";
+        expected = 1;
+      end else if (stop_time < now) begin
+        phase    = "after the capture";
+        expected = 0;
+      end else begin
+        phase    = "while armed before the STOP";
+        expected = 0;
+      end
+      if (pulsed != expected)
+        fail($sformatf("SCLK %s at edge %0d %s (%0.3f ns)", pulsed ? "pulsed" : "missed", k, phase, now));
+      if (expected && frame_on && k > 0 && k <= frame_last_edge) sclk_pulses_run++;
+      else if (expected)                                         sclk_pulses_off++;
+      else                                                       sclk_edges_idle++;
+    end
+  end
 
   // Read HIT as it was just before each edge, as a gate-level netlist updates it within the edge
   assign #0.1 hit_before = HIT;
@@ -76,6 +126,7 @@ module pixel_tb;
   always @(posedge SCLK) begin
     int k;
     sclk_count++;
+    sclk_last = $realtime;
     if ($realtime > edge0 + 0.5 && $realtime < frame_end + 0.5 && hit_before === 1'b1)
       fail($sformatf("SCLK ran after the capture at %0.3f ns", $realtime));
     k = $rtoi(($realtime - edge0) / (2.0 * CLKF_HALF) + 0.5);
@@ -94,13 +145,15 @@ module pixel_tb;
   logic [13:0] last_bank_b   = '0;
   wire         banks_held    = (HIT === 1'b1) && (dut.enable_q === 1'b1);
 
-  // Compare the banks in the middle of each CLKF cycle and count the gate
-  // pulses, because the zero-delay latch loop glitches while a gate is open
+  // Compare the banks halfway through each CLKF low phase, after the bank
+  // that opens on the falling edge has settled, and count the gate pulses,
+  // because the zero-delay latch loop glitches while a gate is open
   logic [27:0] bank_change;
 
   // Take the change into a variable first, because Icarus miscounts $countones
   // of an expression with a concatenation
   always @(negedge CLKF) begin
+    #(CLKF_HALF / 2.0);
     bank_change = {dut.bank_a, dut.bank_b} ^ {last_bank_a, last_bank_b};
     if (banks_held) bank_toggles += $countones(bank_change);
     last_bank_a = dut.bank_a;
@@ -160,6 +213,7 @@ module pixel_tb;
   logic        record_hit         [FRAMES];
   logic [10:1] record_qcap        [FRAMES];
   int          frame_count = 0;
+  int          after_hit = 0;
   int     failures = 0;
 
   task automatic fail(input string message);
@@ -187,6 +241,10 @@ module pixel_tb;
     end
     edge0      = $realtime - LAUNCH + 2.0 * CLKF_HALF;
     first_edge = -1;
+    stop_time  = (stop >= 0.0) ? edge0 + stop : 1.0e12;
+    if (stop >= 0.0) last_edge = $rtoi($ceil((stop + TAP1_DELAY) / (2.0 * CLKF_HALF))) + 1 + extra_edges;
+    else             last_edge = 12 + extra_edges;
+    frame_last_edge = last_edge;
     frame_on   = 1;
     EN         = 1'b1;
 
@@ -195,7 +253,14 @@ module pixel_tb;
     if (stale) begin
       hold_until = edge0 + 0.5;
       #(CLK_TO_Q) Q = '1;
-    end
+    end else
+      // The samplers must hold the zeros of the cleared line from the flush
+      fork
+        begin
+          #(edge0 + CLK_TO_Q + 0.05 - $realtime);
+          if (Q !== '0) fail($sformatf("samplers not flushed at the frame start: %b", Q));
+        end
+      join_none
 
     // Fire the photon, or none for a negative stop time
     if (stop >= 0.0)
@@ -208,8 +273,6 @@ module pixel_tb;
       join_none
 
     // End the frame at edge last_edge, when EN_q falls
-    if (stop >= 0.0) last_edge = $rtoi($ceil((stop + STAGE) / (2.0 * CLKF_HALF))) + 1 + extra_edges;
-    else             last_edge = 12 + extra_edges;
     frame_end = edge0 + 2.0 * CLKF_HALF * last_edge;
     #(edge0 + 2.0 * CLKF_HALF * (last_edge - 1) + LAUNCH - $realtime);
     EN = 1'b0;
@@ -239,7 +302,7 @@ module pixel_tb;
     record_qcap[index]       = QCAP;
 
     // Expect the first sample with tap 1 high to capture if e2 is inside the frame
-    record_expect_code[index] = $rtoi($ceil(stop / STAGE));
+    record_expect_code[index] = $rtoi($ceil((stop + TAP1_DELAY - STAGE) / STAGE));
     record_expect_hit[index]  = (first_edge >= 1) && (first_edge + 1 <= last_edge);
   endtask
 
@@ -252,6 +315,7 @@ module pixel_tb;
     logic [13:0] later, earlier;
 
     stop       = record_stop[index];
+    if (index > 0 && record_hit[index - 1] === 1'b1) after_hit++;
     decode_a   = record_a[index];
     decode_b   = record_b[index];
     decode_ph  = record_ph[index];
@@ -332,6 +396,8 @@ module pixel_tb;
     repeat (3) @(posedge CLKF);
     #(LAUNCH) RST_N = 1'b1;
     repeat (4) @(posedge CLKF);
+    sclk_checking = 1;
+    $display("STOP to tap 1: %0.2f ns", TAP1_DELAY);
 
     // Sweep the stop over three CLKF periods in 20 ps steps, both CLKC phases
     $display("sweep of stop times, CLKC late");
@@ -387,6 +453,12 @@ module pixel_tb;
              bank_toggles, bank_pulses, held_time);
     if (bank_toggles != 0 || bank_pulses != 0)
       fail("the counter banks ran between the capture and the end of the frame");
+
+    $display("SCLK edges: %0d with the frame off, %0d from the STOP to the capture, %0d gated",
+             sclk_pulses_off, sclk_pulses_run, sclk_edges_idle);
+    $display("frames decoded after a hit frame: %0d", after_hit);
+    if (after_hit < 100) fail("too few frames after a hit frame");
+    if (sclk_pulses_run == 0 || sclk_edges_idle == 0) fail("the sampler clock checks saw no gated edge");
 
     if (failures == 0) $display("PASS pixel_tb frames=%0d hits=%0d", frame_count, hits);
     else               $display("FAIL pixel_tb failures=%0d", failures);

@@ -35,6 +35,9 @@ module reset_tb;
     .TOF(TOF), .ERR(ERR), .READY(READY)
   );
 
+  // Stop latch, cleared while ARM is low
+  always @(ARM) if (ARM !== 1'b1) STOP = 1'b0;
+
   int unknowns = 0;
   int failures = 0;
 
@@ -72,9 +75,12 @@ module reset_tb;
     repeat (3) @(posedge CLKF);
     #0.1 check_reset("after release");
 
-    // Make a hit: tap 1 to tap 4 high in the sample of edge 3
+    // Make a hit: a STOP after edge 1 starts the sampler clock, and tap 1 to
+    // tap 4 are high in the sample of edge 3
     EN = 1'b1;
-    repeat (4) @(posedge CLKF);
+    repeat (2) @(posedge CLKF);
+    #0.3 STOP = 1'b1;
+    repeat (2) @(posedge CLKF);
     #0.4 Q = 10'h00f;
     repeat (2) @(posedge CLKF);
     #0.1 EN = 1'b0;
