@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist layout layout-png extracted test pixel signoff crossings clkc-skew clean
+.PHONY: all netlist flow routed layout layout-png extracted test pixel signoff crossings clkc-skew clean
 
 all: netlist
 
@@ -13,6 +13,21 @@ netlist: build/logic/pixel_logic.sp
 
 build/logic/pixel_logic.sp: rtl/pixel_logic.sv $(wildcard synth/*)
 	bash synth/netlist.sh
+
+# Place and route pixel_logic and tof_decode with the stock flow, and time them
+# at the slow and fast corners
+FLOW_RESULTS = build/flow/pixel_logic/results/sky130hd/pixel_logic/base
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+$(FLOW_RESULTS)/6_final.odb: rtl/pixel_logic.sv rtl/tof_decode.sv $(wildcard flow/*)
+	bash flow/run.sh
+
+# Routed pixel_logic with its clock trees, hold cells and extracted wire loads
+routed: build/logic/pixel_logic_routed.sp
+
+build/logic/pixel_logic_routed.sp: $(FLOW_RESULTS)/6_final.odb synth/routed.sh synth/write_routed_cdl.tcl synth/cdl_to_spice.py
+	bash synth/routed.sh
 
 # Draw the fine TDC
 layout: build/layout/fine_tdc.gds

@@ -52,15 +52,16 @@ module pixel_logic (
   // the gate's worst late pulse, so a pulse released from inside the gate's
   // setup window always finds tap 1 low.
   logic sampler_enable;
+  logic sampler_run;
 
   sky130_fd_sc_hd__a21bo_1 sampler_enable_gate (
     .A1   (STOP),
-    .A2   (ARM),
+    .A2   (sampler_run),
     .B1_N (enable_q),
     .X    (sampler_enable)
   );
 
-  sky130_fd_sc_hd__dlclkp_2 sampler_gate (
+  sky130_fd_sc_hd__dlclkp_4 sampler_gate (
     .CLK  (CLKF),
     .GATE (sampler_enable),
     .GCLK (SCLK)
@@ -109,12 +110,12 @@ module pixel_logic (
     .GCLK (capture_clock)
   );
 
-  // CLKC phase, sampled halfway between CLKC edges
+  // CLKC phase, sampled halfway between CLKC edges. It has no reset, because
+  // the reset comes from the SCLK domain and PH is reset where it is captured.
   logic clkc_sample;
 
-  always_ff @(negedge CLKF or negedge reset_n)
-    if (!reset_n) clkc_sample <= 1'b0;
-    else          clkc_sample <= CLKC;
+  always_ff @(negedge CLKF)
+    clkc_sample <= CLKC;
 
   // Dual-edge counter banks. Bank A takes f(B) while CLKC is high and bank B
   // takes f(A) while CLKC is low. Each bank opens on the CLKF falling edge
@@ -146,6 +147,16 @@ module pixel_logic (
     .D      (freeze_next),
     .GATE_N (SCLK),
     .Q      (count_freeze)
+  );
+
+  // Stop the sampler clock after e2. The freeze passes while CLKF is high, so
+  // it reaches the sampler gate after the gate has taken e2, and the gate
+  // holds back e3. HIT, a whole SCLK latency later, would come too late.
+  sky130_fd_sc_hd__dlxbp_1 sampler_stop_latch (
+    .D    (count_freeze),
+    .GATE (CLKF),
+    .Q    (),
+    .Q_N  (sampler_run)
   );
   assign gate_a = enable_q & ~count_freeze & CLKC;
   assign gate_b = enable_q & ~count_freeze & ~CLKC;

@@ -1,0 +1,7 @@
+# Timing repair after the clock tree
+set ::clock_tree_built 1
+source $::env(FLOW_CONSTRAINTS)
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
