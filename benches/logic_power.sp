@@ -34,6 +34,11 @@ Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
+* STOP from the stop latch at 146.4 ns, which starts the sampler clock
+Vstop_source stop_source 0 PWL(0 0 146.4n 0 146.45n {vdd})
+Rstop stop_source stop_in 1k
+Xstop_driver stop_in 0 0 vdrv vdrv stop sky130_fd_sc_hd__buf_2
+
 * Samplers low through the power window, then taps 1 to 4 from the sample at 150 ns
 Rq10 q10 0 1k
 Rq9 q9 0 1k
@@ -49,7 +54,7 @@ Rq1 q_hit q1 1k
 
 Xlogic
 + clkf clkc en rst_n trim4 trim3 trim2 trim1 trim0 q10 q9 q8
-+ q7 q6 q5 q4 q3 q2 q1 tune30 tune29 tune28 tune27 tune26
++ q7 q6 q5 q4 q3 q2 q1 stop tune30 tune29 tune28 tune27 tune26
 + tune25 tune24 tune23 tune22 tune21 tune20 tune19 tune18 tune17 tune16 tune15 tune14
 + tune13 tune12 tune11 tune10 tune9 tune8 tune7 tune6 tune5 tune4 tune3 tune2
 + tune1 tune0 arm sclk a13 a12 a11 a10 a9 a8 a7 a6
@@ -143,18 +148,22 @@ let logic_current = 1
 let driver_current = 1
 let arm_level = -1
 let hit_level = -1
-let sclk_late = -1
+let sclk_armed = -1
 meas tran logic_current avg i(vlogic) from=40n to=140n
 meas tran driver_current avg i(vdriver) from=40n to=140n
 meas tran arm_level find v(arm) at=140n
 meas tran hit_level find v(hit) at=140n
-meas tran sclk_late when v(sclk)=$&half rise=60
-if logic_current gt 0 | driver_current gt 0 | arm_level lt -0.5 | hit_level lt -0.5 | sclk_late lt 0
+meas tran sclk_armed max v(sclk) from=40n to=140n
+if logic_current gt 0 | driver_current gt 0 | arm_level lt -0.5 | hit_level lt -0.5 | sclk_armed lt -0.5
   echo "error: a measure failed"
   quit 1
 end
 if arm_level lt 0.8*vdd_level | hit_level gt 0.2*vdd_level
   echo "error: the pixel logic is not armed"
+  quit 1
+end
+if sclk_armed gt 0.2*vdd_level
+  echo "error: the sampler clock ran while armed"
   quit 1
 end
 

@@ -88,27 +88,42 @@ module pixel_logic (
 
   assign capture = ARM & armed_q & Q[1];
 
-  // HIT holds after the frame for the readout and clears as the next frame starts
-  always_ff @(posedge SCLK or negedge reset_n)
-    if (!reset_n)            HIT <= 1'b0;
-    else if (EN & ~enable_q) HIT <= 1'b0;
-    else if (capture)        HIT <= 1'b1;
-
-  // Keep the banks out of reset until the first SCLK edge after EN_q falls,
-  // so that a capture at the last edge of the frame still sees them
-  always_ff @(posedge SCLK or negedge reset_n)
-    if (!reset_n) enable_late <= 1'b0;
-    else          enable_late <= enable_q;
-
   // Capture at e2. SCLK stops after the capture, so the last SCLK edge of the
-  // frame is e2, and the capture bank takes every SCLK edge while armed.
-  logic capture_clock;
+  // frame is e2, and the capture banks take every SCLK edge while armed. The
+  // sample bank with HIT also takes the edge at t = 0, so that HIT clears as
+  // the next frame starts. The capture banks reset straight from RST_N,
+  // because their clocks stay gated off from reset until the first frame.
+  logic frame_start;
+  logic sample_enable;
+  logic sample_clock, capture_clock;
+
+  assign frame_start   = EN & ~enable_q;
+  assign sample_enable = ARM | frame_start;
+
+  sky130_fd_sc_hd__dlclkp_2 sample_gate (
+    .CLK  (SCLK),
+    .GATE (sample_enable),
+    .GCLK (sample_clock)
+  );
 
   sky130_fd_sc_hd__dlclkp_2 capture_gate (
     .CLK  (SCLK),
     .GATE (ARM),
     .GCLK (capture_clock)
   );
+
+  // HIT holds after the frame for the readout and clears as the next frame
+  // starts. A capture and the frame start never meet, because ARM is low
+  // while the frame is off.
+  always_ff @(posedge sample_clock or negedge RST_N)
+    if (!RST_N) HIT <= 1'b0;
+    else        HIT <= capture | (HIT & ~frame_start);
+
+  // Keep the banks out of reset until the first SCLK edge after EN_q falls,
+  // so that a capture at the last edge of the frame still sees them
+  always_ff @(posedge SCLK or negedge reset_n)
+    if (!reset_n) enable_late <= 1'b0;
+    else          enable_late <= enable_q;
 
   // CLKC phase, sampled halfway between CLKC edges. It has no reset, because
   // the reset comes from the SCLK domain and PH is reset where it is captured.
@@ -158,19 +173,33 @@ module pixel_logic (
     .Q    (),
     .Q_N  (sampler_run)
   );
-  assign gate_a = enable_q & ~count_freeze & CLKC;
-  assign gate_b = enable_q & ~count_freeze & ~CLKC;
+  // The bank gates take a light copy of EN_q, and their clock comes 0.45 ns
+  // (slow corner) after the CLKF falling edge, so that the copy reaches them
+  // half a period after EN_q rises
+  logic count_run;
+  logic clkf_late;
+
+  sky130_fd_sc_hd__dfrtp_2 count_run_flop (
+    .CLK     (CLKF),
+    .D       (EN),
+    .RESET_B (reset_n),
+    .Q       (count_run)
+  );
+
+  assign gate_a = count_run & ~count_freeze & CLKC;
+  assign gate_b = count_run & ~count_freeze & ~CLKC;
 
   sky130_fd_sc_hd__clkinv_2 clkf_inverter (.A(CLKF), .Y(clkf_n));
+  sky130_fd_sc_hd__clkdlybuf4s25_1 bank_clock_delay (.A(clkf_n), .X(clkf_late));
 
   sky130_fd_sc_hd__dlclkp_2 bank_a_gate (
-    .CLK  (clkf_n),
+    .CLK  (clkf_late),
     .GATE (gate_a),
     .GCLK (clock_a)
   );
 
   sky130_fd_sc_hd__dlclkp_2 bank_b_gate (
-    .CLK  (clkf_n),
+    .CLK  (clkf_late),
     .GATE (gate_b),
     .GCLK (clock_b)
   );
@@ -192,18 +221,20 @@ module pixel_logic (
     );
   end
 
-  // Capture bank
-  always_ff @(posedge capture_clock or negedge reset_n)
-    if (!reset_n) begin
-      PH   <= 1'b0;
-      QCAP <= '0;
-      A    <= SEED;
-      B    <= SEED;
+  // Capture banks
+  always_ff @(posedge sample_clock or negedge RST_N)
+    if (!RST_N) QCAP <= '0;
+    else        QCAP <= Q;
+
+  always_ff @(posedge capture_clock or negedge RST_N)
+    if (!RST_N) begin
+      PH <= 1'b0;
+      A  <= SEED;
+      B  <= SEED;
     end else begin
-      PH   <= clkc_sample;
-      QCAP <= Q;
-      A    <= bank_a;
-      B    <= bank_b;
+      PH <= clkc_sample;
+      A  <= bank_a;
+      B  <= bank_b;
     end
 
 endmodule

@@ -73,13 +73,16 @@ def spef_caps(text):
 
 
 def convert(text, top="pixel_logic", source="rtl/pixel_logic.sv", wire_per_pin=WIRE_PER_PIN, net_caps=None,
-            generator="synth/netlist.sh (yosys, OpenROAD write_cdl)"):
+            generator="synth/netlist.sh (yosys, OpenROAD write_cdl)", supplies=None):
     """Return the ngspice subcircuit text and the sorted list of kit cells.
 
     Every net gets a wire load: the capacitance in net_caps where it is given (which must then
-    name every net), otherwise wire_per_pin for each pin on it.
+    name every net), otherwise wire_per_pin for each pin on it. supplies renames the netlist's
+    own supply nets to VPWR and VGND.
     """
     lines = logical_lines(text)
+    if supplies:
+        lines = [" ".join(supplies.get(word, word) for word in line.split()) for line in lines]
     headers = [i for i, line in enumerate(lines) if line.upper().startswith(".SUBCKT ")]
     if len(headers) != 1:
         raise ValueError(f"expected one .SUBCKT line, found {len(headers)}")
@@ -88,7 +91,7 @@ def convert(text, top="pixel_logic", source="rtl/pixel_logic.sv", wire_per_pin=W
         raise ValueError(f"subcircuit is {header[1]}, expected {top}")
 
     # Check the ports against the fixed order
-    found = header[2:]
+    found = [port for port in header[2:] if not (supplies and port in SUPPLIES)]
     missing = sorted(set(PORTS) - set(found))
     extra = sorted(set(found) - set(PORTS))
     if missing or extra or len(found) != len(PORTS):
@@ -104,6 +107,7 @@ def convert(text, top="pixel_logic", source="rtl/pixel_logic.sv", wire_per_pin=W
     for line in lines[headers[0] + 1:]:
         if line.startswith("X"):
             fields = line.split()
+            fields[1:-1] = [net.replace("\\", "") for net in fields[1:-1]]
             name = "X" + re.sub(r"[^A-Za-z0-9_]+", "_", fields[0][1:].replace("\\", "")).strip("_")
             if name in names:
                 raise ValueError(f"instance name {name} is not unique")
@@ -155,7 +159,7 @@ def main():
     if len(sys.argv) == 5:
         caps = spef_caps(Path(sys.argv[4]).read_text())
         print(f"read {len(caps)} net capacitances from {sys.argv[4]}", file=sys.stderr)
-        text, cells = convert(source.read_text(), net_caps=caps,
+        text, cells = convert(source.read_text(), net_caps=caps, supplies={"VDD": "VPWR", "VSS": "VGND"},
                               generator="make routed (stock flow, OpenROAD write_cdl and SPEF)")
     else:
         text, cells = convert(source.read_text())

@@ -10,7 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "synth"))
 
-from cdl_to_spice import PORTS, convert  # noqa: E402
+from cdl_to_spice import PORTS, convert, spef_caps  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "pixel_logic_ports.cdl"
 ALLOWED_EXTRA = {"VPWR", "VGND"}
@@ -101,3 +101,54 @@ def test_synthesised_netlist(tmp_path):
     print("running the gate-level testbench", file=sys.stderr)
     output = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True).stdout
     assert "PASS pixel_tb" in output and "FAIL" not in output, output[-2000:]
+
+
+ROUTED = ROOT / "tests" / "cases" / "pixel_logic_routed.cdl"
+ROUTED_SPEF = ROOT / "tests" / "cases" / "pixel_logic_routed.spef"
+ROUTED_SUPPLIES = {"VDD": "VPWR", "VSS": "VGND"}
+
+
+def test_spef_caps_known_answer():
+    caps = spef_caps(ROUTED_SPEF.read_text())
+    assert caps["net2"] == pytest.approx(3.12458e-15)
+    assert caps["SCLK"] == pytest.approx(12.3e-15)
+    assert caps["bank_a[0]"] == pytest.approx(0.5e-15)
+    femto = ROUTED_SPEF.read_text().replace("*C_UNIT 1 PF", "*C_UNIT 1 FF")
+    assert spef_caps(femto)["SCLK"] == pytest.approx(12.3e-18)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("*C_UNIT 1 PF\n", ""),
+    lambda text: text.replace("*D_NET *7 0.0123", "*D_NET *7 lots"),
+    lambda text: text + "*D_NET *7 0.0123\n*END\n",
+    lambda text: text.split("*D_NET")[0],
+])
+def test_broken_spef_raises(edit):
+    with pytest.raises(ValueError):
+        spef_caps(edit(ROUTED_SPEF.read_text()))
+
+
+def test_routed_netlist_takes_extracted_loads():
+    caps = spef_caps(ROUTED_SPEF.read_text())
+    text, cells = convert(ROUTED.read_text(), net_caps=caps, supplies=ROUTED_SUPPLIES)
+    assert subckt_ports(text) == PORTS + ["VPWR", "VGND"]
+    assert cells == ["sky130_fd_sc_hd__clkdlybuf4s15_1", "sky130_fd_sc_hd__dlclkp_4", "sky130_fd_sc_hd__dlrtp_1"]
+    assert "tapvpwrvgnd" not in text and "fill_1" not in text and "VDD" not in text and "\\" not in text
+    loads = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Cwire")}
+    assert loads["SCLK"] == pytest.approx(12.3e-15, rel=1e-3)
+    assert loads["bank_a[0]"] == pytest.approx(0.5e-15, rel=1e-3)
+    assert loads["net2"] == pytest.approx(3.125e-15, rel=1e-3)
+    latch = next(line for line in text.splitlines() if line.startswith("Xbank"))
+    assert latch.split()[1:4] == ["next_a[0]", "clknet_1_0__leaf_clock_a", "count_enable"]
+
+
+def test_routed_netlist_needs_every_load():
+    caps = spef_caps(ROUTED_SPEF.read_text())
+    del caps["SCLK"]
+    with pytest.raises(ValueError):
+        convert(ROUTED.read_text(), net_caps=caps, supplies=ROUTED_SUPPLIES)
+
+
+def test_routed_netlist_without_supply_names_fails():
+    with pytest.raises(ValueError):
+        convert(ROUTED.read_text(), net_caps=spef_caps(ROUTED_SPEF.read_text()))

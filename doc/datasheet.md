@@ -10,9 +10,9 @@ The STOP edge runs down a line of ten current-starved stages of 200 ps each. Ten
 
 where N is the coarse count of e1 in 2 ns steps from the frame start, and L is the pixel latency from the photon to the STOP at the first tap. TOF fits 18 bits.
 
-A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left from an earlier frame never captures. One CLKF cycle after e1 (at e2) a clock-gated register bank captures the sample and both counter banks, the phase bit PH (CLKC sampled on the CLKF falling edge) is held with them, and HIT is set. SCLK then stops until the frame ends, and runs while the frame is off so that the samplers flush to zero once the line has cleared. The captured outputs hold until the next frame's t = 0.
+A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. SCLK stops while the frame waits for a STOP, starts at the STOP and runs while the frame is off, so that the samplers flush to zero once the line has cleared. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left in the samplers never captures. Everything that reads the samplers runs on SCLK, which gives the capture the whole CLKF period less the samplers' clock to Q. One CLKF cycle after e1 (at e2) a register bank clocked by SCLK captures the sample and both counter banks, the phase bit PH (CLKC sampled on the CLKF falling edge) is held with them, and HIT is set. SCLK then stops until the frame ends. The captured outputs hold until the next frame's t = 0.
 
-The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, so the bank that would change at e2 holds still while it is captured. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
+The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the capture at e2 never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
 The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns.
 
@@ -53,7 +53,7 @@ The design follows the 0.18 um pixel described in "High precision pixel readout 
 | The 500 MHz clock runs down the delay line and the STOP clocks ten dynamic flip-flops (section 3.2) | The STOP runs down the line and the clock samples it | The line switches once a frame instead of ten times a clock cycle, so it can carry large linear load capacitors for a linear trim at no cost in power. The samplers and the counter share one clock, so the count is captured without an asynchronous race. |
 | Dynamic flip-flops | StrongARM sense-amplifier flip-flops with a NAND latch, sampling each tap against its inner node | A clean clock-edge aperture and a static output for the capture |
 | Buffer stages tuned by sizing and checked over PVT | Current-starved stages with a 31-unit MIM trim, one unit a code step | The kit's corners and the supply range spread the stage delay by more than a fixed design can hold |
-| The counter sampled asynchronously by the STOP flip-flops | Two latch banks that freeze at the capture, PH choosing the later bank, ERR from the other | The capture never depends on a bank that changes at the capture edge |
+| The counter sampled asynchronously by the STOP flip-flops | Two latch banks that open on CLKF falling edges and freeze after the capture, PH choosing the later bank, ERR from the other | The capture never depends on a bank that changes at the capture edge |
 | Reset ends when the detection falls | RST lasts a fixed 1 ns, started by a Schmitt trigger on the hold-off ramp, and holds the quench switch off | The anode reaches 0.15 V whatever DET does, and a slow ramp still fires cleanly |
 | The bin centre taken as TOF + 0.5 | t = (TOF - 0.5) x 200 ps - L | m taps passed put the STOP between TOF - 1 and TOF |
 

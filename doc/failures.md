@@ -66,6 +66,18 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Trim steps jitter at the default tolerance.** At reltol 1e-3 the stage delay steps jittered by 0.1 to 0.3 ps and step_max_pct read 2.9995. The trim deck sets reltol 1e-4 for itself.
 
+**Stale samples with the sampler clock stopped.** Once SCLK stopped while the frame waited for a STOP, armed_q on CLKF no longer showed that a sample was taken after ARM rose, and a sample left in the samplers captured two edges into the frame (pixel_tb, stale samplers). armed_q now samples ARM on SCLK, so a sample counts only if ARM was high at the SCLK edge that took it.
+
+**Bank changes counted at their own edge.** With the banks opening on CLKF falling edges, the testbench compared them on the same falling edge, read the zero-delay latch loop halfway through its change and counted thousands of toggles after the capture with no gate pulse. The benches compare the banks halfway through the CLKF low phase.
+
+**Capture at the slow corner.** The first flow run of the reworked logic gave -0.55 ns of setup from Q[1] to HIT and -0.41 ns into the freeze latch at the slow corner, because the samplers' Q may come 1.5 ns after SCLK and the CLKF and SCLK trees added 1.1 ns of latency to SCLK. CLKF, its inverted copy and SCLK are now driven straight from their cells (`set_cts_config -skip_nets`), and the sampler gate is a `dlclkp_4`.
+
+**Delay buffers on the CLKF tree.** The tree builder took the clock gates for macros and inserted 16 delay buffers (4 ns at the slow corner) on CLKF to match their latency, which left -3.6 ns of setup. The flow builds the trees with `-no_insertion_delay -delay_buffer_derate 0.0`.
+
+**Kept cells stop the tree builder.** `set_dont_touch` on the instantiated clock gates and latches made the tree builder and the timing repair fail (ODB-0370). The cells are kept from synthesis through placement and released before the tree is built.
+
+**Outputs timed within one period.** A, B, PH, QCAP, HIT and ARM were held to one CLKF period, which the capture clock's latency alone nearly used up (-1.97 ns). They are read after the frame or by the stop latch, so they are held to two periods.
+
 ## Delay spread over the corners: attempts
 
 The trim rows need 200 ps inside the span at every corner with the span between 45.0 and 46.5%. Two attempts are recorded, both on the topology of the plan (poly resistor into a diode NMOS, mirrored into a diode PMOS, two current-starved inverters, MIM units).
