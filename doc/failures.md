@@ -78,6 +78,14 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Outputs timed within one period.** A, B, PH, QCAP, HIT and ARM were held to one CLKF period, which the capture clock's latency alone nearly used up (-1.97 ns). They are read after the frame or by the stop latch, so they are held to two periods.
 
+**Bank gate enable half a period late.** EN_q, loaded by most of the frame logic, reached the bank gates 0.70 ns after the CLKF falling edge at the slow corner. The gates take a light copy of EN_q from an instantiated flip-flop, and their clock passes a `clkdlybuf4s25_1` (0.45 ns at the slow corner).
+
+**Reset removal against the capture clock.** The capture banks, reset from the SCLK-domain synchronizer, missed removal by 1.21 ns at the slow corner, because their clock comes through a gate and a tree after SCLK. Their clocks stay gated off from reset until the first frame, so they now reset straight from RST_N.
+
+**Capture and stop at the slow corner, still open.** With the samplers' Q allowed 1.5 ns after SCLK, HIT reaches the SCLK capture gates 0.46 ns late and the freeze latch reaches the sampler stop latch 0.45 ns late at the slow corner (flow bench on commit 41eb206). The fast corner meets setup.
+
+**Routed logic over its power budget.** The routed pixel_logic draws 0.718 mW at tt (`benches/logic_power.sp`), against 0.485 mW for the synthesised netlist with 1 fF a pin. The flow builds a tree on CLKC, which now only feeds data pins, sizes the 28 bank latches up to `dlrtp_2` and buffers every port.
+
 ## Delay spread over the corners: attempts
 
 The trim rows need 200 ps inside the span at every corner with the span between 45.0 and 46.5%. Two attempts are recorded, both on the topology of the plan (poly resistor into a diode NMOS, mirrored into a diode PMOS, two current-starved inverters, MIM units).
