@@ -37,8 +37,8 @@ module pixel_logic (
   logic armed_q;
   logic capture;
 
-  // Frame enable. EN_q is the only register on CLKF rising edges, because t = 0
-  // is the edge at which it rises.
+  // Frame enable. EN_q and its copy for the bank gates are the only registers
+  // on CLKF rising edges, because t = 0 is the edge at which EN_q rises.
   always_ff @(posedge CLKF or negedge reset_n)
     if (!reset_n) enable_q <= 1'b0;
     else          enable_q <= EN;
