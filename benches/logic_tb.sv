@@ -245,7 +245,7 @@ module logic_tb;
         end
       join_none
 
-    // Edge e1 is the first whose sample sees tap 1 high, and the capture is at e1 + 1
+    // Edge e1 is the first whose sample sees tap 1 high, and the first stage takes it at e1 + 1
     if (first_photon != NO_PHOTON) begin
       expect_edge = $rtoi($ceil((first_photon + STAGE) / PERIOD));
       expect_code = $rtoi($ceil(first_photon / STAGE));
@@ -268,8 +268,11 @@ module logic_tb;
     frame_on   = 0;
     off_pulses = sclk_count;
 
-    // Frame outputs
+    // Frame outputs. ARM falls with EN_q, and a sample taken at the frame's
+    // second-last edge is captured at the edge after EN_q falls.
     if (ARM !== 1'b0) fail(index, $sformatf("ARM %b after the frame", ARM));
+    @(posedge CLKF);
+    #(launch);
     if (HIT !== expect_hit) fail(index, $sformatf("HIT %b, expected %b, photon at %0.3f ns",
                                                   HIT, expect_hit, first_photon));
     if (sclk_after_capture != 0)

@@ -102,7 +102,7 @@ module pixel_tb;
       if (!frame_on || k <= 0 || k > frame_last_edge) begin
         phase    = "with the frame off";
         expected = 1;
-      end else if (stop_time < now && (first_edge < 0 || k <= first_edge + 1)) begin
+      end else if (stop_time < now && (first_edge < 0 || k <= first_edge + 2)) begin
         phase    = "from the STOP to the capture";
         expected = 1;
       end else if (stop_time < now) begin
