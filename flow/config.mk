@@ -5,6 +5,9 @@ export VERILOG_FILES    = $(PROJECT_ROOT)/rtl/$(DESIGN_NAME).sv
 export SDC_FILE         = $(PROJECT_ROOT)/flow/$(DESIGN_NAME).sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The ports join neighbouring blocks inside the pixel, so they get no buffers
+export DONT_BUFFER_PORTS = 1
+
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.55
 
@@ -28,4 +31,4 @@ export PROJECT_ROOT
 # tree builder takes the clock gates for macros and would otherwise insert a
 # chain of delay buffers to match their latency to the registers'.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -delay_buffer_derate 0.0 \
-  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4}
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}

@@ -3,11 +3,11 @@ current_design pixel_logic
 
 # Clocks
 create_clock -name clkf -period 2.0 [get_ports CLKF]
-create_clock -name clkc -period 4.0 [get_ports CLKC]
 
-# CLKC edges lie within 150 ps of CLKF rising edges, either side
-set_clock_latency -source -early -0.15 [get_clocks clkc]
-set_clock_latency -source -late 0.15 [get_clocks clkc]
+# CLKC only enables the bank gates and feeds the PH sample, so it is data, with
+# its edges within 150 ps of CLKF rising edges, either side
+set_input_delay -clock clkf -max 0.15 [get_ports CLKC]
+set_input_delay -clock clkf -min -0.15 [get_ports CLKC]
 
 # Each bank gate passes the CLKF low phase inside one CLKC phase, so the banks
 # open alternately every 4 ns. CLKC rises with CLKF at 0 ns: bank A opens at
@@ -50,6 +50,15 @@ set_input_delay -clock clkf -reference_pin [get_ports SCLK] -max 1.5 [get_ports 
 set_input_delay -clock clkf 0 [get_ports STOP]
 set_max_delay -ignore_clock_latency 0.8 -from [get_ports STOP]
 set_false_path -hold -from [get_ports STOP]
+
+# The bank freeze, set by the first stage at e2, is aimed at the bank opening
+# after e3 and may reach a bank gate in the setup window of the opening after
+# e2. The bank it would stop there is no longer read, because the first stage
+# took both banks at e2, so a gate that resolves late only shortens or drops
+# that pulse. The freeze is checked against the opening after e3.
+set freeze_pins [get_pins {bank_a_enable/A_N bank_b_enable/A}]
+set_multicycle_path -setup 2 -through $freeze_pins
+set_multicycle_path -hold 1 -through $freeze_pins
 
 # TRIM is static while the pixel runs, and TUNE only decodes it
 set_false_path -from [get_ports {TRIM[*]}]

@@ -2,10 +2,15 @@
 set ::release_clock_cells 1
 source $::env(PROJECT_ROOT)/flow/dont_touch.tcl
 
-# Drive the short CLKF, bank gate, SCLK and sample clock nets straight from their cells.
-# The sampler clock's latency from CLKF delays the samplers' Q, which the
-# capture and the bank freeze must take within a CLKF period.
-set short_nets [get_nets -quiet {CLKF clkf_n clkf_late SCLK sample_clock}]
+# Keep the sampler clock's enable gate and clock gate as they are, because the
+# transistor benches reproduce exactly that pair
+set_dont_touch [get_cells {sampler_enable_gate sampler_gate}]
+
+# Drive every clock net straight from its cell. Each gate drives at most 14
+# registers, and the tree builder would add latency that the capture paths
+# can't spare at the slow corner.
+set short_nets [get_nets -quiet {CLKF clkf_n clkf_capture clkf_late SCLK sample_clock flag_clock
+  bank_copy_clock_a bank_copy_clock_b capture_clock_q capture_clock_a capture_clock_b clock_a clock_b}]
 if {[llength $short_nets] > 0} {
   set_cts_config -skip_nets $short_nets
 }

@@ -34,7 +34,7 @@ module pixel_logic (
   logic reset_n;
   logic enable_q;
   logic enable_prior;
-  logic frame_first, frame_last, frame_live;
+  logic frame_live;
   logic waiting;
   logic hit_kept;
 
@@ -49,31 +49,32 @@ module pixel_logic (
       enable_prior <= enable_q;
     end
 
-  // Cycle after t = 0, cycle after EN_q falls, and the frame with that last cycle
-  assign frame_first = enable_q & ~enable_prior;
-  assign frame_last  = ~enable_q & enable_prior;
-  assign frame_live  = enable_q | enable_prior;
+  // The frame with the edge after EN_q falls
+  assign frame_live = enable_q | enable_prior;
 
-  // waiting is low from the capture to the edge after the frame ends. HIT
-  // follows it while EN_q is high and hit_kept after the frame, and the two
-  // are equal as EN_q falls, so HIT holds through the frame-off time and
-  // clears at the next t = 0.
+  // waiting is low from the capture until hit_kept has taken the hit after
+  // the frame, and hit_kept then holds HIT until the next t = 0. waiting and
+  // the first stage's flags have no asynchronous reset, because a reset flop
+  // is too slow at the slow corner: their gates run while the frame is off,
+  // and so in reset, and clear them through their inputs. reset_n keeps HIT
+  // known until then.
   assign ARM = enable_q & waiting;
-  assign HIT = enable_q ? ~waiting : hit_kept;
+  assign HIT = (~waiting & reset_n) | (hit_kept & ~enable_q);
 
   // Sampler clock. It runs while the frame is off, so the samplers flush,
   // stops while the frame is armed and waiting, starts at the STOP and stops
   // again after the capture until the frame ends. STOP is asynchronous to
   // CLKF: the fine TDC delays the STOP's rising edge ahead of its line by more
   // than the gate's worst late pulse, so a pulse released from inside the
-  // gate's setup window always finds tap 1 low. A2 takes waiting instead of
-  // ARM, which gives the same enable (B1_N already covers EN_q low) one gate
-  // sooner after the capture.
+  // gate's setup window always finds tap 1 low. A2 takes a copy of waiting
+  // instead of ARM, which gives the same enable (B1_N already covers EN_q low)
+  // one gate sooner after the capture, and keeps other loads off the kept pair.
   logic sampler_enable;
+  logic sampler_run;
 
   sky130_fd_sc_hd__a21bo_1 sampler_enable_gate (
     .A1   (STOP),
-    .A2   (waiting),
+    .A2   (sampler_run),
     .B1_N (enable_q),
     .X    (sampler_enable)
   );
@@ -93,58 +94,89 @@ module pixel_logic (
 
   assign reset_n = reset_sync[1];
 
-  // Capture clocks. Each is CLKF through one gate of its own. The sample and
-  // flag gates run at every edge from the STOP to the capture, the same edges
-  // as SCLK, and once more after the frame ends to clear the frame's state.
-  // The flag gate also runs at the edge after t = 0. The bank and capture gates
-  // take CLKF 0.57 ns later (slow corner), which gives the banks and the
-  // capture decision that much more time.
-  logic sample_enable, flag_enable;
-  logic frame_edge;
-  logic clkf_late;
+  // Capture clocks. Each is CLKF through one gate of its own, driving at
+  // most 14 registers straight from the gate. The sample gate runs at every
+  // edge from the STOP to the capture, the same edges as SCLK, and while the
+  // frame is off. The flag gate runs at the same edges and also at the edge
+  // after t = 0. The bank copy gates run with the sample gate in the frame,
+  // from CLKF 0.56 ns later (slow corner), which gives the banks that much more
+  // time. The capture gates run at the capture edge, for QCAP and PH from CLKF
+  // through a buffer and for A and B from the late CLKF.
+  logic sample_enable, bank_copy_enable, flag_enable;
+  logic frame_off, frame_starting;
+  logic clkf_capture, clkf_late;
   logic capture;
-  logic sample_clock, flag_clock, bank_copy_clock, capture_clock;
+  logic sample_clock, flag_clock;
+  logic bank_copy_clock_a, bank_copy_clock_b;
+  logic capture_clock_q, capture_clock_a, capture_clock_b;
 
-  assign frame_edge = frame_first | frame_last;
+  // Gate enables
+  assign frame_off      = ~enable_q;
+  assign frame_starting = ~(enable_q & enable_prior);
 
   sky130_fd_sc_hd__a21o_1 sample_enable_gate (
     .A1 (STOP),
     .A2 (waiting),
-    .B1 (frame_last),
+    .B1 (frame_off),
     .X  (sample_enable)
+  );
+
+  sky130_fd_sc_hd__and2_1 bank_copy_enable_gate (
+    .A (STOP),
+    .B (waiting),
+    .X (bank_copy_enable)
   );
 
   sky130_fd_sc_hd__a21o_1 flag_enable_gate (
     .A1 (STOP),
     .A2 (waiting),
-    .B1 (frame_edge),
+    .B1 (frame_starting),
     .X  (flag_enable)
   );
 
-  sky130_fd_sc_hd__clkdlybuf4s25_1 clkf_delay (.A(CLKF), .X(clkf_late));
+  sky130_fd_sc_hd__clkbuf_2 clkf_buffer (.A(CLKF), .X(clkf_capture));
+  sky130_fd_sc_hd__clkdlybuf4s25_2 clkf_delay (.A(CLKF), .X(clkf_late));
 
-  sky130_fd_sc_hd__dlclkp_2 sample_gate (
+  sky130_fd_sc_hd__dlclkp_4 sample_gate (
     .CLK  (CLKF),
     .GATE (sample_enable),
     .GCLK (sample_clock)
   );
 
-  sky130_fd_sc_hd__dlclkp_1 flag_gate (
+  sky130_fd_sc_hd__dlclkp_2 flag_gate (
     .CLK  (CLKF),
     .GATE (flag_enable),
     .GCLK (flag_clock)
   );
 
-  sky130_fd_sc_hd__dlclkp_2 bank_copy_gate (
+  sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_a (
     .CLK  (clkf_late),
-    .GATE (sample_enable),
-    .GCLK (bank_copy_clock)
+    .GATE (bank_copy_enable),
+    .GCLK (bank_copy_clock_a)
   );
 
-  sky130_fd_sc_hd__dlclkp_2 capture_gate (
+  sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_b (
+    .CLK  (clkf_late),
+    .GATE (bank_copy_enable),
+    .GCLK (bank_copy_clock_b)
+  );
+
+  sky130_fd_sc_hd__dlclkp_4 capture_gate_q (
+    .CLK  (clkf_capture),
+    .GATE (capture),
+    .GCLK (capture_clock_q)
+  );
+
+  sky130_fd_sc_hd__dlclkp_4 capture_gate_a (
     .CLK  (clkf_late),
     .GATE (capture),
-    .GCLK (capture_clock)
+    .GCLK (capture_clock_a)
+  );
+
+  sky130_fd_sc_hd__dlclkp_4 capture_gate_b (
+    .CLK  (clkf_late),
+    .GATE (capture),
+    .GCLK (capture_clock_b)
   );
 
   // CLKC phase, sampled halfway between CLKC edges
@@ -172,31 +204,37 @@ module pixel_logic (
 
   sky130_fd_sc_hd__clkinv_2 clkf_inverter (.A(CLKF), .Y(clkf_n));
 
-  sky130_fd_sc_hd__dlclkp_2 bank_a_gate (
+  sky130_fd_sc_hd__dlclkp_4 bank_a_gate (
     .CLK  (clkf_n),
     .GATE (enable_a),
     .GCLK (clock_a)
   );
 
-  sky130_fd_sc_hd__dlclkp_2 bank_b_gate (
+  sky130_fd_sc_hd__dlclkp_4 bank_b_gate (
     .CLK  (clkf_n),
     .GATE (enable_b),
     .GCLK (clock_b)
   );
+
+  // Drive the bank resets, one buffer a bank
+  logic reset_bank_a, reset_bank_b;
+
+  sky130_fd_sc_hd__buf_4 bank_a_reset (.A(frame_live), .X(reset_bank_a));
+  sky130_fd_sc_hd__buf_4 bank_b_reset (.A(frame_live), .X(reset_bank_b));
 
   // Kit latches with reset, instantiated so the reset stays off the data path
   for (genvar i = 0; i < 14; i++) begin : bank
     sky130_fd_sc_hd__dlrtp_1 latch_a (
       .D       (next_a[i]),
       .GATE    (clock_a),
-      .RESET_B (frame_live),
+      .RESET_B (reset_bank_a),
       .Q       (bank_a[i])
     );
 
     sky130_fd_sc_hd__dlrtp_1 latch_b (
       .D       (next_b[i]),
       .GATE    (clock_b),
-      .RESET_B (frame_live),
+      .RESET_B (reset_bank_b),
       .Q       (bank_b[i])
     );
   end
@@ -213,52 +251,71 @@ module pixel_logic (
   always_ff @(posedge sample_clock) begin
     sample_q     <= Q;
     sample_phase <= clkc_sample;
+    sampled      <= enable_q;
+    sample_valid <= sampled & enable_q;
   end
 
-  always_ff @(posedge sample_clock or negedge RST_N)
-    if (!RST_N) begin
-      sampled      <= 1'b0;
-      sample_valid <= 1'b0;
-    end else begin
-      sampled      <= ~frame_last;
-      sample_valid <= sampled & ~frame_last;
-    end
-
-  always_ff @(posedge bank_copy_clock) begin
+  always_ff @(posedge bank_copy_clock_a)
     sample_a <= bank_a;
+
+  always_ff @(posedge bank_copy_clock_b)
     sample_b <= bank_b;
-  end
 
   // Capture decision, a whole cycle after the first stage takes the sample.
   // It may still come at the edge after the frame ends, for a sample taken at
   // the frame's second-last edge. The banks freeze from the first bank opening
   // after the first stage took them, which saves their power to the frame end.
-  assign freeze  = sample_q[1] & sample_valid;
-  assign capture = freeze & waiting & frame_live;
+  // The decision gate is instantiated so that its late inputs stay one gate
+  // from the capture gates.
+  assign freeze = sample_q[1] & sample_valid;
 
-  // Second stage. A mux on waiting holds it after the capture, so a late
-  // close of the capture gate can never take a second capture.
-  always_ff @(posedge capture_clock or negedge RST_N)
+  sky130_fd_sc_hd__and3_2 capture_gate_enable (
+    .A (sample_q[1]),
+    .B (sample_valid),
+    .C (waiting),
+    .X (capture)
+  );
+
+  // Second stage. It takes the first stage only at the capture edge: waiting
+  // falls after that edge and closes the capture gates a whole cycle before
+  // the next one, a path that is timed like any other, so no data-side hold
+  // is needed, and its multiplexers would not fit the cycle at the slow corner.
+  always_ff @(posedge capture_clock_q or negedge RST_N)
     if (!RST_N) begin
       QCAP <= '0;
       PH   <= 1'b0;
-      A    <= SEED;
-      B    <= SEED;
-    end else if (waiting) begin
+    end else begin
       QCAP <= sample_q;
       PH   <= sample_phase;
-      A    <= sample_a;
-      B    <= sample_b;
     end
 
-  // Hit flags
+  always_ff @(posedge capture_clock_a or negedge RST_N)
+    if (!RST_N) A <= SEED;
+    else        A <= sample_a;
+
+  always_ff @(posedge capture_clock_b or negedge RST_N)
+    if (!RST_N) B <= SEED;
+    else        B <= sample_b;
+
+  // Hit flags. hit_kept takes the hit at the first edges after the frame and
+  // clears at the edge after t = 0, and waiting rises only once hit_kept has
+  // the hit, so HIT does not glitch. hit_kept drives HIT while EN_q is low, so
+  // it resets at once.
+  logic waiting_next;
+
+  assign waiting_next = (waiting & ~capture) | (~enable_prior & hit_kept) | ~reset_n;
+
+  always_ff @(posedge flag_clock)
+    waiting <= waiting_next;
+
+  sky130_fd_sc_hd__dfxtp_1 sampler_run_flop (
+    .CLK (flag_clock),
+    .D   (waiting_next),
+    .Q   (sampler_run)
+  );
+
   always_ff @(posedge flag_clock or negedge RST_N)
-    if (!RST_N) begin
-      waiting  <= 1'b1;
-      hit_kept <= 1'b0;
-    end else begin
-      waiting  <= ~enable_q | (waiting & ~freeze);
-      hit_kept <= ~waiting | (freeze & frame_live);
-    end
+    if (!RST_N) hit_kept <= 1'b0;
+    else        hit_kept <= ~enable_q & (~waiting | hit_kept);
 
 endmodule

@@ -10,9 +10,9 @@ The STOP edge runs down a line of ten current-starved stages of 200 ps each. Ten
 
 where N is the coarse count of e1 in 2 ns steps from the frame start, and L is the pixel latency from the photon to the STOP at the first tap. TOF fits 18 bits.
 
-A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. SCLK stops while the frame waits for a STOP, starts at the STOP and runs while the frame is off, so that the samplers flush to zero once the line has cleared. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left in the samplers never captures. Everything that reads the samplers runs on SCLK, which gives the capture the whole CLKF period less the samplers' clock to Q. One CLKF cycle after e1 (at e2) a register bank clocked by SCLK captures the sample and both counter banks, the phase bit PH (CLKC sampled on the CLKF falling edge) is held with them, and HIT is set. SCLK then stops until the frame ends. The captured outputs hold until the next frame's t = 0.
+A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. SCLK stops while the frame waits for a STOP, starts at the STOP and runs while the frame is off, so that the samplers flush to zero once the line has cleared. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left in the samplers never captures. The capture is a two-stage pipeline. Its registers run on clocks of their own, each CLKF through a single clock gate, so they draw no clock power while the frame waits. At every edge from the STOP on, the first stage takes the sample, both counter banks and the phase bit PH (CLKC sampled on the CLKF falling edge). One edge later, if the first stage holds a counted sample with tap 1 high, the second stage takes it into QCAP, A, B and PH, and HIT is set. The sample taken at e1 is thus captured at e3 with the counter state of e2, which leaves the first stage the whole CLKF period less the samplers' clock to Q, and the capture decision a whole period. A sample taken at the frame's second-last edge is captured at the edge after EN_q falls. SCLK stops after e3 until the frame ends. The captured outputs hold until the next frame's t = 0.
 
-The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the capture at e2 never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
+The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the first stage never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
 The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns.
 
