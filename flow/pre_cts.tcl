@@ -7,10 +7,10 @@ source $::env(PROJECT_ROOT)/flow/dont_touch.tcl
 set_dont_touch [get_cells {sampler_enable_gate sampler_gate}]
 
 # Drive every clock net straight from its cell. Each gate drives at most 14
-# registers, and the tree builder would add latency that the capture paths
+# registers or latches, and the tree builder would add latency that the capture paths
 # can't spare at the slow corner.
-set short_nets [get_nets -quiet {CLKF clkf_n clkf_capture clkf_late SCLK sample_clock flag_clock
-  bank_copy_clock_a bank_copy_clock_b capture_clock_q capture_clock_a capture_clock_b clock_a clock_b}]
+set short_nets [get_nets -quiet {CLKF clkf_n clkf_capture clkf_late SCLK sample_clock* flag_clock
+  bank_copy_clock_* capture_clock_* clock_a clock_b}]
 if {[llength $short_nets] > 0} {
   set_cts_config -skip_nets $short_nets
 }

@@ -95,20 +95,22 @@ module pixel_logic (
   assign reset_n = reset_sync[1];
 
   // Capture clocks. Each is CLKF through one gate of its own, driving at
-  // most 14 registers straight from the gate. The sample gate runs at every
+  // most 7 registers straight from the gate, and at most 11 for QCAP and PH. The sample gate runs at every
   // edge from the STOP to the capture, the same edges as SCLK, and while the
   // frame is off. The flag gate runs at the same edges and also at the edge
   // after t = 0. The bank copy gates run with the sample gate in the frame,
   // from CLKF 0.56 ns later (slow corner), which gives the banks that much more
   // time. The capture gates run at the capture edge, for QCAP and PH from CLKF
-  // through a buffer and for A and B from the late CLKF.
+  // 0.47 ns later and for A and B from the late CLKF.
   logic sample_enable, bank_copy_enable, flag_enable;
   logic frame_off, frame_starting;
   logic clkf_capture, clkf_late;
   logic capture;
-  logic sample_clock, flag_clock;
-  logic bank_copy_clock_a, bank_copy_clock_b;
-  logic capture_clock_q, capture_clock_a, capture_clock_b;
+  logic [1:0] sample_clock;
+  logic flag_clock;
+  logic [1:0] bank_copy_clock_a, bank_copy_clock_b;
+  logic capture_clock_q;
+  logic [1:0] capture_clock_a, capture_clock_b;
 
   // Gate enables
   assign frame_off      = ~enable_q;
@@ -134,13 +136,19 @@ module pixel_logic (
     .X  (flag_enable)
   );
 
-  sky130_fd_sc_hd__clkbuf_2 clkf_buffer (.A(CLKF), .X(clkf_capture));
+  sky130_fd_sc_hd__clkdlybuf4s15_2 clkf_buffer (.A(CLKF), .X(clkf_capture));
   sky130_fd_sc_hd__clkdlybuf4s25_2 clkf_delay (.A(CLKF), .X(clkf_late));
 
-  sky130_fd_sc_hd__dlclkp_4 sample_gate (
+  sky130_fd_sc_hd__dlclkp_4 sample_gate_0 (
     .CLK  (CLKF),
     .GATE (sample_enable),
-    .GCLK (sample_clock)
+    .GCLK (sample_clock[0])
+  );
+
+  sky130_fd_sc_hd__dlclkp_4 sample_gate_1 (
+    .CLK  (CLKF),
+    .GATE (sample_enable),
+    .GCLK (sample_clock[1])
   );
 
   sky130_fd_sc_hd__dlclkp_2 flag_gate (
@@ -149,35 +157,38 @@ module pixel_logic (
     .GCLK (flag_clock)
   );
 
-  sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_a (
-    .CLK  (clkf_late),
-    .GATE (bank_copy_enable),
-    .GCLK (bank_copy_clock_a)
-  );
-
-  sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_b (
-    .CLK  (clkf_late),
-    .GATE (bank_copy_enable),
-    .GCLK (bank_copy_clock_b)
-  );
-
   sky130_fd_sc_hd__dlclkp_4 capture_gate_q (
     .CLK  (clkf_capture),
     .GATE (capture),
     .GCLK (capture_clock_q)
   );
 
-  sky130_fd_sc_hd__dlclkp_4 capture_gate_a (
-    .CLK  (clkf_late),
-    .GATE (capture),
-    .GCLK (capture_clock_a)
-  );
+  // Bank copy and bank capture gates, one for each half of a bank
+  for (genvar half = 0; half < 2; half++) begin : late
+    sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_a (
+      .CLK  (clkf_late),
+      .GATE (bank_copy_enable),
+      .GCLK (bank_copy_clock_a[half])
+    );
 
-  sky130_fd_sc_hd__dlclkp_4 capture_gate_b (
-    .CLK  (clkf_late),
-    .GATE (capture),
-    .GCLK (capture_clock_b)
-  );
+    sky130_fd_sc_hd__dlclkp_4 bank_copy_gate_b (
+      .CLK  (clkf_late),
+      .GATE (bank_copy_enable),
+      .GCLK (bank_copy_clock_b[half])
+    );
+
+    sky130_fd_sc_hd__dlclkp_4 capture_gate_a (
+      .CLK  (clkf_late),
+      .GATE (capture),
+      .GCLK (capture_clock_a[half])
+    );
+
+    sky130_fd_sc_hd__dlclkp_4 capture_gate_b (
+      .CLK  (clkf_late),
+      .GATE (capture),
+      .GCLK (capture_clock_b[half])
+    );
+  end
 
   // CLKC phase, sampled halfway between CLKC edges
   logic clkc_sample;
@@ -248,18 +259,24 @@ module pixel_logic (
   logic [13:0] sample_a, sample_b;
   logic        sampled, sample_valid;
 
-  always_ff @(posedge sample_clock) begin
-    sample_q     <= Q;
-    sample_phase <= clkc_sample;
-    sampled      <= enable_q;
-    sample_valid <= sampled & enable_q;
+  always_ff @(posedge sample_clock[0]) begin
+    sample_q[6:1] <= Q[6:1];
+    sampled       <= enable_q;
   end
 
-  always_ff @(posedge bank_copy_clock_a)
-    sample_a <= bank_a;
+  always_ff @(posedge sample_clock[1]) begin
+    sample_q[10:7] <= Q[10:7];
+    sample_phase   <= clkc_sample;
+    sample_valid   <= sampled & enable_q;
+  end
 
-  always_ff @(posedge bank_copy_clock_b)
-    sample_b <= bank_b;
+  for (genvar half = 0; half < 2; half++) begin : copy
+    always_ff @(posedge bank_copy_clock_a[half])
+      sample_a[7*half +: 7] <= bank_a[7*half +: 7];
+
+    always_ff @(posedge bank_copy_clock_b[half])
+      sample_b[7*half +: 7] <= bank_b[7*half +: 7];
+  end
 
   // Capture decision, a whole cycle after the first stage takes the sample.
   // It may still come at the edge after the frame ends, for a sample taken at
@@ -289,13 +306,15 @@ module pixel_logic (
       PH   <= sample_phase;
     end
 
-  always_ff @(posedge capture_clock_a or negedge RST_N)
-    if (!RST_N) A <= SEED;
-    else        A <= sample_a;
+  for (genvar half = 0; half < 2; half++) begin : hold
+    always_ff @(posedge capture_clock_a[half] or negedge RST_N)
+      if (!RST_N) A[7*half +: 7] <= SEED[7*half +: 7];
+      else        A[7*half +: 7] <= sample_a[7*half +: 7];
 
-  always_ff @(posedge capture_clock_b or negedge RST_N)
-    if (!RST_N) B <= SEED;
-    else        B <= sample_b;
+    always_ff @(posedge capture_clock_b[half] or negedge RST_N)
+      if (!RST_N) B[7*half +: 7] <= SEED[7*half +: 7];
+      else        B[7*half +: 7] <= sample_b[7*half +: 7];
+  end
 
   // Hit flags. hit_kept takes the hit at the first edges after the frame and
   // clears at the edge after t = 0, and waiting rises only once hit_kept has
@@ -303,7 +322,7 @@ module pixel_logic (
   // it resets at once.
   logic waiting_next;
 
-  assign waiting_next = (waiting & ~capture) | (~enable_prior & hit_kept) | ~reset_n;
+  assign waiting_next = (waiting & ~freeze) | (~enable_prior & hit_kept) | ~reset_n;
 
   always_ff @(posedge flag_clock)
     waiting <= waiting_next;

@@ -82,9 +82,23 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Reset removal against the capture clock.** The capture banks, reset from the SCLK-domain synchronizer, missed removal by 1.21 ns at the slow corner, because their clock comes through a gate and a tree after SCLK. Their clocks stay gated off from reset until the first frame, so they now reset straight from RST_N.
 
-**Capture and stop at the slow corner, still open.** With the samplers' Q allowed 1.5 ns after SCLK, HIT reaches the SCLK capture gates 0.46 ns late and the freeze latch reaches the sampler stop latch 0.45 ns late at the slow corner (flow bench on commit 41eb206). The fast corner meets setup.
+**Capture and stop at the slow corner.** With the samplers' Q allowed 1.5 ns after SCLK, HIT reaches the SCLK capture gates 0.46 ns late and the freeze latch reaches the sampler stop latch 0.45 ns late at the slow corner (flow bench on commit 41eb206). HIT was clocked through two gates in series (1.16 ns of insertion) and had to return through two gates within the period, and the capture edge came right after the sample. The capture is now a two-stage pipeline on gates of its own, each CLKF through one gate: the first stage takes Q, both banks and the PH sample at every edge from the STOP on, and the second stage takes the first one edge later, so Q has the period less 1.5 ns and the decision a whole period.
 
 **Routed logic over its power budget.** The routed pixel_logic draws 0.718 mW at tt (`benches/logic_power.sp`), against 0.485 mW for the synthesised netlist with 1 fF a pin. The flow builds a tree on CLKC, which now only feeds data pins, sizes the 28 bank latches up to `dlrtp_2` and buffers every port.
+
+**Hold from EN behind a gated clock.** HIT cleared from EN through a gated clock with 1.16 ns of latency and missed hold by 0.52 ns at the slow corner. HIT is now set from the first stage and clears through hit_kept, which takes no EN, and EN only reaches EN_q on CLKF itself.
+
+**Set flip-flop too slow for the hit flag.** The hit flag, reset high, mapped to `dfstp_4`, whose clock to Q is 1.63 ns at the slow corner, and missed the sample and sampler gate enables by 0.48 ns. Reset flip-flops took 1.0 ns as well. The hit flag and the first stage's flags are plain `dfxtp` cells, cleared through their inputs by gates that run while the frame is off, and so in reset.
+
+**Gated clocks with no tree.** The tree builder skips every net below CLKF once CLKF is skipped, so each gate drove its registers alone. A `dlclkp_2` with 39 registers rose in 1.45 ns and left a high pulse of 0.22 ns on QCAP (1.99 ns short of the minimum pulse width at the slow corner). Each gate now drives at most 14 registers or latches, 7 behind the delayed CLKF, whose edges are slower.
+
+**Port buffers on the samplers' Q.** The flow put a 0.24 ns buffer on every input, which took most of the slack on Q. The ports join blocks inside the pixel, so the flow no longer buffers them (`DONT_BUFFER_PORTS`).
+
+**Hold race into the second stage.** With the second stage on a delayed and buffered clock (2.2 ns of latency), the first stage changed under it at the capture edge, 0.50 ns of hold at the slow corner. The synthesised netlist at tt captured PH one edge late for the same reason. QCAP and PH are now captured from CLKF through a `clkbuf_2`, and only A and B, whose copies are also late, from the delayed CLKF.
+
+**Kept sampler pair stops the repair.** With `set_dont_touch` kept on the sampler's `a21bo_1` and `dlclkp_2`, the repair after the tree stopped with RSZ-3006 on the hit flag's net, which also fed the kept `a21bo_1`. The pair takes its own copy of the flag from an instantiated flip-flop, and the bank resets get instantiated buffers for the same reason.
+
+**Late bank freeze.** The freeze comes from the first stage at e2, and no path from a rising edge reaches a bank gate half a period later at the slow corner. It is aimed at the bank opening after e3 with a multicycle path, and a gate that resolves late at the opening after e2 only cuts short a bank pulse that nothing reads.
 
 ## Delay spread over the corners: attempts
 
