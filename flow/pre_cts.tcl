@@ -2,8 +2,10 @@
 set ::release_clock_cells 1
 source $::env(PROJECT_ROOT)/flow/dont_touch.tcl
 
-# Keep the sampler clock's enable gate and clock gate as they are, because the
+# Connect the supplies that the floorplan skipped on the kept cells, then keep
+# the sampler clock's enable gate and clock gate as they are, because the
 # transistor benches reproduce exactly that pair
+global_connect
 set_dont_touch [get_cells {sampler_enable_gate sampler_gate}]
 
 # Drive every clock net straight from its cell. Each gate drives at most 14
