@@ -8,6 +8,9 @@ source $::env(PROJECT_ROOT)/flow/dont_touch.tcl
 global_connect
 set_dont_touch [get_cells {sampler_enable_gate sampler_gate}]
 
+# Keep the buffer that separates TUNE[15] from TRIM[4]
+set_dont_touch [get_cells tune_buffer]
+
 # Drive every clock net straight from its cell. Each gate drives at most 14
 # registers or latches, and the tree builder would add latency that the capture paths
 # can't spare at the slow corner.

@@ -25,10 +25,18 @@ module pixel_logic (
     return {state[12:0], ~(state[13] ^ state[12] ^ state[11] ^ state[1])};
   endfunction
 
-  // Trim thermometer
+  // Trim thermometer. TUNE[15] is TRIM[4] itself, so it takes a buffer to keep
+  // the two ports on nets of their own.
+  logic [30:0] thermometer;
+
   always_comb
     for (int i = 0; i < 31; i++)
-      TUNE[i] = (TRIM > i);
+      thermometer[i] = (TRIM > i);
+
+  assign TUNE[30:16] = thermometer[30:16];
+  assign TUNE[14:0]  = thermometer[14:0];
+
+  sky130_fd_sc_hd__buf_2 tune_buffer (.A(thermometer[15]), .X(TUNE[15]));
 
   // Frame state
   logic reset_n;
