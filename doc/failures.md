@@ -98,6 +98,8 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Kept sampler pair stops the repair.** With `set_dont_touch` kept on the sampler's `a21bo_1` and `dlclkp_2`, the repair after the tree stopped with RSZ-3006 on the hit flag's net, which also fed the kept `a21bo_1`. The pair takes its own copy of the flag from an instantiated flip-flop, and the bank resets get instantiated buffers for the same reason.
 
+**Gate-level race at t = 0, still open.** The first stage takes EN_q to mark the edges after t = 0, and the sample gate also runs at t = 0. On the synthesised netlist without delays (tests/test_netlist.py, test_synthesised_netlist) the first stage takes EN_q's new value at that edge, so a stale sample counts in the stale-sampler frames. The routed design meets hold there at both corners. A copy of EN_q taken on the CLKF falling edge removed the race but missed setup by 0.54 ns at the slow corner, because the path from the rising edge has half a period.
+
 **Late bank freeze.** The freeze comes from the first stage at e2, and no path from a rising edge reaches a bank gate half a period later at the slow corner. It is aimed at the bank opening after e3 with a multicycle path, and a gate that resolves late at the opening after e2 only cuts short a bank pulse that nothing reads.
 
 ## Delay spread over the corners: attempts
