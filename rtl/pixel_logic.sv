@@ -198,17 +198,11 @@ module pixel_logic (
     );
   end
 
-  // CLKC phase, sampled halfway between CLKC edges, and EN_q half a period
-  // later, which marks the edges after t = 0 without changing at any of them
+  // CLKC phase, sampled halfway between CLKC edges
   logic clkc_sample;
-  logic enable_half;
 
   always_ff @(negedge CLKF)
     clkc_sample <= CLKC;
-
-  always_ff @(negedge CLKF or negedge reset_n)
-    if (!reset_n) enable_half <= 1'b0;
-    else          enable_half <= enable_q;
 
   // Dual-edge counter banks. Bank A takes f(B) while CLKC is high and bank B
   // takes f(A) while CLKC is low. Each bank opens on the CLKF falling edge
@@ -275,13 +269,13 @@ module pixel_logic (
 
   always_ff @(posedge sample_clock[0]) begin
     sample_q[6:1] <= Q[6:1];
-    sampled       <= enable_half;
+    sampled       <= enable_q;
   end
 
   always_ff @(posedge sample_clock[1]) begin
     sample_q[10:7] <= Q[10:7];
     sample_phase   <= clkc_sample;
-    sample_valid   <= sampled & enable_half;
+    sample_valid   <= sampled & enable_q;
   end
 
   for (genvar half = 0; half < 2; half++) begin : copy
