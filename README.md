@@ -35,9 +35,9 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
 | model | model.code_error_lsb | at most 1 LSB | not built | | |
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0, in the `.ci/run` of commit 3764961 (no corner bears on it) | | |
-| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, -0.460 ns unmet, -0.519 ns unmet, in `signoff sim signoff/suwtof.toml flow` on commit 41eb206 (the flow times its own slow and fast corners) | | |
+| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c (the flow times its own slow and fast corners) | | |
 
-The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, armed and waiting for a STOP, with the kit's cell netlists) draws 0.523 mW on the synthesised netlist of commit 6b99599 with a wire load estimate of 1 fF a pin, 0.485 mW on the synthesised netlist of commit 41eb206 with the same estimate, and 0.718 mW on the routed netlist of commit 41eb206 (`make routed`) with the flow's extracted wire loads, its clock trees, port buffers and hold cells. The clock drivers of the deck draw another 0.044, 0.071 and 0.066 mW. The routed figure is over the plan's 0.62 mW for the logic with its routed trees and hold cells, and the pixel bench still runs on the synthesised netlist. The stock flow routes pixel_logic and tof_decode without a violation, and tof_decode meets timing with 5.50 ns of setup and 0.16 ns of hold slack at RCLK = 50 MHz, but pixel_logic misses at the slow corner, because the samplers' Q may come 1.5 ns after SCLK there (`signoff/pending`, pixel_logic_timing).
+The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, armed and waiting for a STOP, with the kit's cell netlists) draws 0.523 mW on the synthesised netlist of commit 6b99599 with a wire load estimate of 1 fF a pin, 0.485 mW on the synthesised netlist of commit 41eb206 with the same estimate, and 0.718 mW on the routed netlist of commit 41eb206 (`make routed`) with the flow's extracted wire loads, its clock trees, port buffers and hold cells. The clock drivers of the deck draw another 0.044, 0.071 and 0.066 mW. The routed figure is over the plan's 0.62 mW for the logic with its routed trees and hold cells, and the pixel bench still runs on the synthesised netlist. The stock flow routes pixel_logic and tof_decode without a violation, and tof_decode meets timing with 5.50 ns of setup and 0.16 ns of hold slack at RCLK = 50 MHz, and pixel_logic meets timing at both corners with its two-stage capture (commit 53b068c): the worst setup slack at the slow corner is a bank latch path that borrows no time, and the worst flip-flop path there has 0.06 ns.
 
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
@@ -85,6 +85,6 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
 | pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | `signoff sim signoff/suwtof.toml pixel --corner tt` |
 | logic (1488 frames and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 3.6 s | `signoff sim signoff/suwtof.toml logic`, alone |
-| flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | 522 s | `signoff sim signoff/suwtof.toml flow` on commit 41eb206, with one ngspice run sharing the machine |
+| flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | 594 s | `signoff sim signoff/suwtof.toml flow` on commit 53b068c, with one ngspice run sharing the machine |
 
 Added up, the benches come to about 3.2 CPU hours (11,600 s) one run at a time, over the 3 hours that CI may take on two cores (`signoff/pending`, cpu_budget), and finelin takes three quarters of it. The `.ci/run` of a clean clone of commit 67f4280 took 38 minutes 14 seconds of wall time on this 8-core machine, with an empty HOME, and 13,704 s of user CPU time in all (3.8 hours, while `make crossings` and `make clkc-skew`, one simulation each at a time, shared the machine for its first 24 minutes). The `.ci/run` of a clean clone of commit 3764961 took 38 minutes 29 seconds and 14,320 s of user CPU time, with a model bench run sharing the machine for its first minutes. The `.ci/run` of a clean clone of commit 8d338b0, with the machine otherwise idle, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours). From the CPU time alone, two cores would need about 100 minutes.
