@@ -37,7 +37,7 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0, in the `.ci/run` of commit 3764961 (no corner bears on it) | | |
 | flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c (the flow times its own slow and fast corners) | | |
 
-The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, armed and waiting for a STOP, with the kit's cell netlists) draws 0.523 mW on the synthesised netlist of commit 6b99599 with a wire load estimate of 1 fF a pin, 0.485 mW on the synthesised netlist of commit 41eb206 with the same estimate, and 0.718 mW on the routed netlist of commit 41eb206 (`make routed`) with the flow's extracted wire loads, its clock trees, port buffers and hold cells. The clock drivers of the deck draw another 0.044, 0.071 and 0.066 mW. The routed figure is over the plan's 0.62 mW for the logic with its routed trees and hold cells, and the pixel bench still runs on the synthesised netlist. The stock flow routes pixel_logic and tof_decode without a violation, and tof_decode meets timing with 5.50 ns of setup and 0.16 ns of hold slack at RCLK = 50 MHz, and pixel_logic meets timing at both corners with its two-stage capture (commit 53b068c): the worst setup slack at the slow corner is a bank latch path that borrows no time, and the worst flip-flop path there has 0.06 ns.
+The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 138, and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, armed and waiting for a STOP, with the kit's cell netlists) draws 0.523 mW on the synthesised netlist of commit 6b99599 with a wire load estimate of 1 fF a pin, 0.485 mW on the synthesised netlist of commit 41eb206 with the same estimate, and 0.718 mW on the routed netlist of commit 41eb206 (`make routed`) with the flow's extracted wire loads, its clock trees, port buffers and hold cells. The routed netlist of commit 53b068c, with its two-stage capture, no port buffers and no clock trees, draws 0.655 mW (1857 s of user CPU time for the deck, alone on ngspice with the flow bench sharing the machine), and it captures the sample of the deck with the same banks, taps and PH. The clock drivers of the deck draw another 0.044, 0.071 and 0.066 mW. The routed figure is over the plan's 0.62 mW for the logic with its routed trees and hold cells, and the pixel bench still runs on the synthesised netlist. The stock flow routes pixel_logic and tof_decode without a violation, and tof_decode meets timing with 5.50 ns of setup and 0.16 ns of hold slack at RCLK = 50 MHz, and pixel_logic meets timing at both corners with its two-stage capture (commit 53b068c): the worst setup slack at the slow corner is a bank latch path that borrows no time, and the worst flip-flop path there has 0.06 ns.
 
 The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
 
