@@ -35,7 +35,7 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
 | model | model.code_error_lsb | at most 1 LSB | 1 | 1 | 1 |
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model, `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0 (no corner bears on it) | | |
-| flow_route, flow_setup, flow_hold | flow.* | 0 violations, slack at least 0 | not built | | |
+| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c (the flow times its own slow and fast corners) | | |
 
 The model row comes from `signoff sim signoff/suwtof.toml model` runs of commit 0e38ef0 at each corner, outside a `.ci/run`, and its delays are listed in `doc/datasheet.md`. The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
 
@@ -61,6 +61,8 @@ On a fresh machine these two commands do all the set-up and the work:
 
 ```
 make pixel    # synthesise pixel_logic, draw and extract the fine TDC, then simulate the whole pixel at tt
+make flow     # place and route pixel_logic and tof_decode with OpenROAD-flow-scripts, and time them
+make routed   # the routed pixel_logic as a SPICE subcircuit with its extracted wire loads
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
@@ -74,9 +76,10 @@ make test     # run the unit tests of the measurement code and the RTL
 | `layout/` | the klayout.db script that draws the fine TDC, the finger merge and coupling reduction of its extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
 | `model/` | the timed SystemVerilog model of the whole pixel around pixel_logic and tof_decode, and its ideal delays |
-| `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`, written to `build/logic/`) |
-| `benches/` | ngspice decks (aqc, holdoff, hold-off sweep, trim, startup), command benches (finelin, pixel, model, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate, full range of the model, datasheet plots), the APD bench model, the early power deck of pixel_logic |
-| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode, the model's block delays, the sampler clock pulses of the gate record, the hold-off sweep and the datasheet curves |
+| `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`), and the SPICE netlist of the routed pixel_logic with its extracted wire loads (`make routed`), both written to `build/logic/` |
+| `flow/` | the stock flow of pixel_logic and tof_decode on sky130hd (`flow/run.sh`, `make flow`, written to `build/flow/`), their constraints, and the flow's settings and hooks |
+| `benches/` | ngspice decks (aqc, holdoff, hold-off sweep, trim, startup), command benches (finelin, pixel, model, flow, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate, full range of the model, datasheet plots), the APD bench model, the early power deck of pixel_logic |
+| `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode, the model's block delays, the sampler clock pulses of the gate record, the hold-off sweep and the datasheet curves, the flow's reports |
 | `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
 | `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review table, design failures |
@@ -96,5 +99,6 @@ CPU time of one run, as the user time of a `signoff sim` run of the bench on thi
 | pixel (trim search and three frames) | suwtof | 3 | 455 s at tt on commit 67f4280; 959 s on commit 50231f7, on the day that gave 969 s for finelin on commit 6b99599 | `signoff sim signoff/suwtof.toml pixel --corner tt` |
 | logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 7.2 s | `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0, while other benches of the project ran |
 | model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | 330 s at tt, 408 s at ss_cold, 298 s at ff_hot | `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, one run at a time, while other benches of the project ran on the machine |
+| flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | 594 s | `signoff sim signoff/suwtof.toml flow` on commit 53b068c, with one ngspice run sharing the machine |
 
 CPU_PARAGRAPH

@@ -66,6 +66,42 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Trim steps jitter at the default tolerance.** At reltol 1e-3 the stage delay steps jittered by 0.1 to 0.3 ps and step_max_pct read 2.9995. The trim deck sets reltol 1e-4 for itself.
 
+**Stale samples with the sampler clock stopped.** Once SCLK stopped while the frame waited for a STOP, armed_q on CLKF no longer showed that a sample was taken after ARM rose, and a sample left in the samplers captured two edges into the frame (pixel_tb, stale samplers). armed_q now samples ARM on SCLK, so a sample counts only if ARM was high at the SCLK edge that took it.
+
+**Bank changes counted at their own edge.** With the banks opening on CLKF falling edges, the testbench compared them on the same falling edge, read the zero-delay latch loop halfway through its change and counted thousands of toggles after the capture with no gate pulse. The benches compare the banks halfway through the CLKF low phase.
+
+**Capture at the slow corner.** The first flow run of the reworked logic gave -0.55 ns of setup from Q[1] to HIT and -0.41 ns into the freeze latch at the slow corner, because the samplers' Q may come 1.5 ns after SCLK and the CLKF and SCLK trees added 1.1 ns of latency to SCLK. CLKF, its inverted copy and SCLK are now driven straight from their cells (`set_cts_config -skip_nets`), and the sampler gate is a `dlclkp_4`.
+
+**Delay buffers on the CLKF tree.** The tree builder took the clock gates for macros and inserted 16 delay buffers (4 ns at the slow corner) on CLKF to match their latency, which left -3.6 ns of setup. The flow builds the trees with `-no_insertion_delay -delay_buffer_derate 0.0`.
+
+**Kept cells stop the tree builder.** `set_dont_touch` on the instantiated clock gates and latches made the tree builder and the timing repair fail (ODB-0370). The cells are kept from synthesis through placement and released before the tree is built.
+
+**Outputs timed within one period.** A, B, PH, QCAP, HIT and ARM were held to one CLKF period, which the capture clock's latency alone nearly used up (-1.97 ns). They are read after the frame or by the stop latch, so they are held to two periods.
+
+**Bank gate enable half a period late.** EN_q, loaded by most of the frame logic, reached the bank gates 0.70 ns after the CLKF falling edge at the slow corner. The gates take a light copy of EN_q from an instantiated flip-flop, and their clock passes a `clkdlybuf4s25_1` (0.45 ns at the slow corner).
+
+**Reset removal against the capture clock.** The capture banks, reset from the SCLK-domain synchronizer, missed removal by 1.21 ns at the slow corner, because their clock comes through a gate and a tree after SCLK. Their clocks stay gated off from reset until the first frame, so they now reset straight from RST_N.
+
+**Capture and stop at the slow corner.** With the samplers' Q allowed 1.5 ns after SCLK, HIT reaches the SCLK capture gates 0.46 ns late and the freeze latch reaches the sampler stop latch 0.45 ns late at the slow corner (flow bench on commit 41eb206). HIT was clocked through two gates in series (1.16 ns of insertion) and had to return through two gates within the period, and the capture edge came right after the sample. The capture is now a two-stage pipeline on gates of its own, each CLKF through one gate: the first stage takes Q, both banks and the PH sample at every edge from the STOP on, and the second stage takes the first one edge later, so Q has the period less 1.5 ns and the decision a whole period.
+
+**Routed logic over its power budget.** The routed pixel_logic draws 0.718 mW at tt (`benches/logic_power.sp`), against 0.485 mW for the synthesised netlist with 1 fF a pin. The flow builds a tree on CLKC, which now only feeds data pins, sizes the 28 bank latches up to `dlrtp_2` and buffers every port.
+
+**Hold from EN behind a gated clock.** HIT cleared from EN through a gated clock with 1.16 ns of latency and missed hold by 0.52 ns at the slow corner. HIT is now set from the first stage and clears through hit_kept, which takes no EN, and EN only reaches EN_q on CLKF itself.
+
+**Set flip-flop too slow for the hit flag.** The hit flag, reset high, mapped to `dfstp_4`, whose clock to Q is 1.63 ns at the slow corner, and missed the sample and sampler gate enables by 0.48 ns. Reset flip-flops took 1.0 ns as well. The hit flag and the first stage's flags are plain `dfxtp` cells, cleared through their inputs by gates that run while the frame is off, and so in reset.
+
+**Gated clocks with no tree.** The tree builder skips every net below CLKF once CLKF is skipped, so each gate drove its registers alone. A `dlclkp_2` with 39 registers rose in 1.45 ns and left a high pulse of 0.22 ns on QCAP (1.99 ns short of the minimum pulse width at the slow corner). Each gate now drives at most 14 registers or latches, 7 behind the delayed CLKF, whose edges are slower.
+
+**Port buffers on the samplers' Q.** The flow put a 0.24 ns buffer on every input, which took most of the slack on Q. The ports join blocks inside the pixel, so the flow no longer buffers them (`DONT_BUFFER_PORTS`).
+
+**Hold race into the second stage.** With the second stage on a delayed and buffered clock (2.2 ns of latency), the first stage changed under it at the capture edge, 0.50 ns of hold at the slow corner. The synthesised netlist at tt captured PH one edge late for the same reason. QCAP and PH are now captured from CLKF through a `clkbuf_2`, and only A and B, whose copies are also late, from the delayed CLKF.
+
+**Kept sampler pair stops the repair.** With `set_dont_touch` kept on the sampler's `a21bo_1` and `dlclkp_2`, the repair after the tree stopped with RSZ-3006 on the hit flag's net, which also fed the kept `a21bo_1`. The pair takes its own copy of the flag from an instantiated flip-flop, and the bank resets get instantiated buffers for the same reason.
+
+**Gate-level race at t = 0, still open.** The first stage takes EN_q to mark the edges after t = 0, and the sample gate also runs at t = 0. On the synthesised netlist without delays (tests/test_netlist.py, test_synthesised_netlist) the first stage takes EN_q's new value at that edge, so a stale sample counts in the stale-sampler frames. The routed design meets hold there at both corners. A copy of EN_q taken on the CLKF falling edge removed the race but missed setup by 0.54 ns at the slow corner, because the path from the rising edge has half a period.
+
+**Late bank freeze.** The freeze comes from the first stage at e2, and no path from a rising edge reaches a bank gate half a period later at the slow corner. It is aimed at the bank opening after e3 with a multicycle path, and a gate that resolves late at the opening after e2 only cuts short a bank pulse that nothing reads.
+
 ## Delay spread over the corners: attempts
 
 The trim rows need 200 ps inside the span at every corner with the span between 45.0 and 46.5%. Two attempts are recorded, both on the topology of the plan (poly resistor into a diode NMOS, mirrored into a diode PMOS, two current-starved inverters, MIM units).
