@@ -80,6 +80,9 @@ def test_broken_netlist_raises(edit):
         convert(broken)
 
 
+# Listed miss (signoff/pending, gate_level_race): without delays the first capture stage
+# takes EN_q's new value at t = 0 and a stale sample counts; the routed design meets hold there
+@pytest.mark.xfail(reason="zero-delay gate-level race at t = 0, listed as gate_level_race", strict=False)
 def test_synthesised_netlist(tmp_path):
     """Build the netlist, then run the pixel testbench on its gate-level Verilog."""
     print("building the netlist", file=sys.stderr)
