@@ -184,6 +184,7 @@ module logic_tb;
     int   off_pulses;
     int   changes_before;
     int   stop_edge;
+    int   capture_edge;
     int   k;
     logic [13:0] later, earlier;
 
@@ -278,14 +279,17 @@ module logic_tb;
       fail(index, $sformatf("A or B changed %0d times after the capture",
                             capture_changes - changes_before));
 
-    // Sampler clock: stopped while armed and waiting, running from the STOP to the capture
+    // Sampler clock: stopped while armed and waiting, running from the STOP to the capture,
+    // which takes the sample of e1 at e3
     if (sclk_waiting != 0)
       fail(index, $sformatf("SCLK gave %0d pulses while armed and waiting", sclk_waiting));
     if (expect_hit && HIT === 1'b1 && stop_rise != NO_PHOTON) begin
       stop_edge = $rtoi($ceil((stop_rise + ENABLE_NS - edge0) / PERIOD));
-      if (sclk_running != expect_edge + 2 - stop_edge)
+      // The count ends at e3 or at the frame's last edge, whichever comes first
+      capture_edge = (expect_edge + 2 < last_edge) ? expect_edge + 2 : last_edge;
+      if (sclk_running != capture_edge + 1 - stop_edge)
         fail(index, $sformatf("SCLK gave %0d pulses from the STOP to the capture, expected %0d",
-                              sclk_running, expect_edge + 2 - stop_edge));
+                              sclk_running, capture_edge + 1 - stop_edge));
     end
     if ((^{A, B, PH, HIT, QCAP, ARM, TUNE}) === 1'bx)
       fail(index, "unknown output after the frame");
