@@ -34,7 +34,7 @@ First review
      - minor
      - The time formula used the bin centre C + 0.5, but m taps passed put the STOP between C - 1 and C.
      - t = (C - 0.5) x 200 ps - L.
-     - ``tests/test_pixel.py`` (calibration with a known stop time). The model bench is not built yet.
+     - ``tests/test_pixel.py`` (calibration with a known stop time). Row model, where the timed model uses t = (TOF - 0.5) x 200 ps and matches the transistor codes within 1 LSB at every corner.
    * - R5
      - serious
      - RST ended when DET fell, leaving the anode near 0.4 V for the weak load, and at ss_cold with VHOLD = 0.9 V the ramp of about 3 mV/ns made a plain inverter slow to fire.
@@ -49,12 +49,12 @@ First review
      - serious
      - At ff with CLKC 150 ps early, the bank that changes at e2 changed before the capture's hold time, so the capture took the next state.
      - The decode takes the later bank from PH and never depends on the racing bank, which only feeds ERR. The first transistor run still captured the racing bank after its change, so both banks now also freeze through their clock gates from the capture decision to the end of the frame, and the racing bank holds still while it is captured.
-     - The RTL test of both CLKC phases and of CLKC 50 ps early, with ERR checked on every frame (``tests/rtl/pixel_tb.sv``). The pixel bench at every corner. The flow's hold slack and the pixel bench at ff_hot with CLKC 150 ps early and late are not built yet (``signoff/pending``).
+     - The RTL test of both CLKC phases and of CLKC 50 ps early, with ERR checked on every frame (``tests/rtl/pixel_tb.sv``). The pixel bench at every corner. Row flow_hold, whose constraints give CLKC its 150 ps either side of CLKF. The pixel bench at ff_hot with CLKC 150 ps early and late (``make clkc-skew``, ``doc/crossings.md``). The logic bench on the timed model with CLKC 150 ps early and late.
    * - R8
      - serious
      - Neither logic block had a reset, so the captured registers, READY, TOF and ERR stayed unknown.
      - RST_N on both blocks, asserted asynchronously and released on the clock, and START on tof_decode.
-     - The RTL reset test in ``tests/rtl``. The sign-off reset row (logic.reset_unknowns) is not built yet.
+     - The RTL reset test in ``tests/rtl`` and row logic_reset (logic.reset_unknowns in Icarus).
    * - R9
      - minor
      - The CPU budget counted one configuration and guessed the finelin and pixel run times.

@@ -18,12 +18,12 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and the logic are schematics. Every figure below comes from the `.ci/run` of a clean clone of commit 67f4280, which ran `signoff run` on both configurations. The `.ci/run` of commit 3764961, with the logic bench added and the counter banks frozen to the frame end, gave the same figures, except 1.0805 mW for power. A figure marked unmet or not measured is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. The sampler clock now stops while the frame is armed and waiting, and pixel_logic captures through a two-stage pipeline. The rows that these changes move come from `signoff sim` runs of one bench at each corner on commit 70a0c6e (marked *), outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.35 | 0.15 |
-| power | pixel.power_mw | at most 1.0 mW at tt | 1.080, unmet | | |
+| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | PIXEL_STOP |
+| power | pixel.power_mw | at most 1.0 mW at tt | PIXEL_POWER |
 | fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0 | 0 | 0.63 |
 | fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.20 | 0.20 | 0.21 |
 | trim_range (both configurations) | trim.range_pct | at least 45% | 46.70 | 51.20 | 44.30, unmet |
@@ -33,25 +33,15 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
 | holdoff_long | holdoff.longest_ns | at least 6 ns | 88.9 | 2502 | 8.29 |
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
-| model | model.code_error_lsb | at most 1 LSB | 1 | 1 | 1 |
-| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model, `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0 (no corner bears on it) | | |
-| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c (the flow times its own slow and fast corners) | | |
+| model | model.code_error_lsb | at most 1 LSB | 1 * | 1 * | 1 * |
+| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model * (no corner bears on it) | | |
+| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c, the same pixel_logic (the flow times its own slow and fast corners) | | |
 
-The model row comes from `signoff sim signoff/suwtof.toml model` runs of commit 0e38ef0 at each corner, outside a `.ci/run`, and its delays are listed in `doc/datasheet.md`. The power row is set at tt alone. The same run gave 0.831 mW at ss_cold and 1.439 mW at ff_hot, for information. The pixel bench chose trim codes 15, 3 and 30 at tt, ss_cold and ff_hot, and its latency from photon to STOP was 0.38, 0.52 and 0.31 ns. The finelin trim search chose code 29 or 30 in every run at ff_hot, so every mismatch sample there reached a 2.0 ns line. Every finelin run at ss_cold, with and without mismatch, read every sampler on a rail, since the sampler was redrawn compact (`doc/failures.md`). The compact sampler also took the pixel from 1.519 to 1.080 mW at tt, and the 80 uW left over the limit is about as large as the excess of pixel_logic over its budget (73 uW, below). The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone on transistors at tt (`benches/logic_power.sp`, with the kit's cell netlists and a wire load estimate of 1 fF a pin) draws 0.553 mW against its budget of 0.48 mW, and 0.478 mW without the wire loads.
+PIXEL_NOTE The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.632, 2.071 and 1.375 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs one or more of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. The routed pixel_logic of commit 53b068c draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist), against 0.49 mW for the synthesised netlist in the pixel bench, and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
 
-### Sampler clock gated by the STOP
+finelin through the pixel's clock gate path (branch `sclk`, commit 82cf1aa, `signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`) gave slope_error_pct 1.45, 0.06 and 1.45 and dnl_max_lsb 0.10 at tt, ss_cold and ff_hot, against 0 and 0 at tt from a clock source, because code widths vary by one stop (20 ps) through the gate. It is not in the sign-off yet, because each run took about 45% more CPU time (`signoff/pending`, finelin_gate_path). `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`): every late or narrow pulse found tap 1 low.
 
-SCLK now stops while the frame is armed and waiting, and the STOP reaches the line through stop_delay. The figures below come from `signoff sim` runs of one bench at one corner, not from a `.ci/run`. The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`, on commit 50231f7) gives power_mw 0.533 (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.491 mW), which meets the power row, and stop_error_lsb 0.15 with codes 70, 71 and 821 and a latency of 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. It also gives 0.776 mW while the frame is off and 28.0 pJ for a hit (`doc/datasheet.md`). finelin runs through the same gate path (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`):
-
-| Corner | Commit | Trim code | STOP to tap 1 (ns) | CLKF to sampler clock (ns) | slope_error_pct | dnl_max_lsb | line_clear_ns |
-|---|---|---|---|---|---|---|---|
-| tt | bc8a8d6 | 15 | 2.220 | 0.556 | 1.45 | 0.10 | 2.775 |
-| ss_cold | 0cef9d6 | 3 | 2.734 | 0.914 | 0.06 | 0.10 | 2.925 |
-| ff_hot | 0cef9d6 | 30 | 1.930 | 0.446 | 1.45 | 0.10 | 2.775 |
-
-Commit 0cef9d6 reads each sample at the next edge's capture instead of 1.9 ns after the edge, which the run at ss_cold needed (`doc/failures.md`), and gave the same figures at tt. One mismatch sample at ss_cold (`benches/finelin.py` run by hand on commit 0cef9d6 with the ss_cold header of signoff, MC_MM_SWITCH=1 and seed 2) gave slope_error_pct 0 and dnl_max_lsb 0 at trim code 3. Before the gate path, finelin at tt gave 0 and 0 on commit 6b99599, with every code ten stops wide. Through the gate, code widths vary by one stop (20 ps) at tt and ff_hot. `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`).
-
-The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`).
+The layout of the fine TDC (380.2 by 91.0 um) is shown in `doc/fine_tdc_layout.png`. The picture is generated from the GDS by `make layout-png` and committed with its generator (`layout/render_png.py`). `make plots` writes the datasheet's plots from bench runs at the three corners (`benches/plots.py`, which needs `requirements-plots.txt`).
 
 ## Set-up
 
@@ -86,19 +76,19 @@ make test     # run the unit tests of the measurement code and the RTL
 
 ## CPU time
 
-CPU time of one run, as the user time of a `signoff sim` run of the bench on this machine, one thread a run. The trim, finelin and pixel times were measured on commit 67f4280 with the three runs sharing the machine and nothing else running.
+CPU time of one run is the user time of a `signoff sim` run of the bench, one thread a run. The machine of this cut runs the same trim bench in 465 s against 174 s on the machine of commit 67f4280 (`signoff sim signoff/fine_tdc.toml trim --corner tt`, on each), so the two columns are kept apart. The times of this machine were taken with other benches of the project sharing it, which the column says.
 
-| Bench | Configuration | Runs in the sign-off | CPU time of one run | Source of the time |
-|---|---|---|---|---|
-| aqc | suwtof | 3, and 3 more for the planted AQC fault | 2.0 s | first cut at tt, alone |
-| holdoff | suwtof | 3 | 1.7 s | first cut at tt, alone |
-| startup (two supply ramps) | suwtof | 3 | a few seconds | |
-| trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | `signoff sim signoff/fine_tdc.toml trim --corner tt` |
-| trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | |
-| finelin (trim search and 121 frames of 10, 12 or 14 ns through the sampler clock gate) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt on commit 67f4280 with 8 or 10 ns frames; 1408 s at tt on commit bc8a8d6, against 969 s on commit 6b99599 measured the same day | `signoff sim signoff/suwtof.toml finelin --corner tt --samples 0` |
-| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt on commit 67f4280; 959 s on commit 50231f7, on the day that gave 969 s for finelin on commit 6b99599 | `signoff sim signoff/suwtof.toml pixel --corner tt` |
-| logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | 7.2 s | `signoff sim signoff/suwtof.toml logic` on commit 0e38ef0, while other benches of the project ran |
-| model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | 330 s at tt, 408 s at ss_cold, 298 s at ff_hot | `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, one run at a time, while other benches of the project ran on the machine |
-| flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | 594 s | `signoff sim signoff/suwtof.toml flow` on commit 53b068c, with one ngspice run sharing the machine |
+| Bench | Configuration | Runs in the sign-off | Earlier machine, commit 67f4280 | This machine | Source on this machine |
+|---|---|---|---|---|---|
+| aqc | suwtof | 3, and 3 more for the planted AQC fault | 2.0 s | a few seconds | |
+| holdoff | suwtof | 3 | 1.7 s | a few seconds | |
+| startup (two supply ramps) | suwtof | 3 | a few seconds | a few seconds | |
+| trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | 465 s at tt | commit 722afee, one other run sharing the machine |
+| trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | as above | |
+| finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | 969 s at tt | commit 6b99599, with other runs sharing the machine |
+| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | PIXEL_CPU | commit 70a0c6e, with seven other runs sharing the machine |
+| logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | | 10.6 s | commit 8c2b574 |
+| model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | | 413 s at tt, 429 s at ss_cold, 416 s at ff_hot | commit 8c2b574, with seven other runs sharing the machine |
+| flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
 
-CPU_PARAGRAPH
+Added up on this machine, the benches come to about 36,600 s (10.2 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 80 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).

@@ -182,3 +182,7 @@ With all three cuts (frames that end after the capture, grounded couplings, fram
 **No whole coarse step in the finelin sweep through the gate.** The first finelin run through the gate path at tt read every stop (codes 16 to 28, slope and DNL not computed), but the first coarse boundary fell 0.74 ns into the sweep, so the sweep held no whole coarse step. The sweep start had assumed that the samplers decide about 0.2 ns after the clock source edge, while through the CLKF buffer, the clock gate and the spine they are clocked 0.56 ns after the CLKF edge at tt and about 0.9 ns at ss_cold. The trim search now sends one CLKF pulse through the gate after the line has run and times the spine, and the sweep start and the last read edge follow from that time.
 
 **Sampler read too early at ss_cold.** finelin at ss_cold through the gate path stopped on a sampler output between the rails. The samples were read 1.9 ns after the CLKF edge, as when SCLK came from a source, but through the gate the samplers are clocked 0.91 ns after the edge at ss_cold and settle up to 1.5 ns later. Each sample is now read where the pixel's capture register takes it, at the next edge's capture, 0.3 ns before the samplers are clocked again. The same margin is thin in the pixel itself (`signoff/pending`, capture_settle_ss_cold).
+
+**Logic bench counted the sampler clock to e2.** With the two-stage capture, SCLK runs from the STOP to e3, and the logic bench on the timed model read 865 failures, every one of them its count of SCLK pulses from the STOP to the capture (three or four against two or three). The count now ends at e3 or at the frame's last edge, whichever comes first, because a frame that ends at e2 closes its count there, and the bench reads 0 failures.
+
+**finelin through the clock gate too dear for the sign-off run.** Through the pixel's gate path each finelin run took 1408 s at tt against 969 s from a clock source, on a machine that ran the trim bench in 465 s against 174 s on the machine of commit 67f4280. 27 such runs would take the sign-off run past CI's 120 minutes on eight cores, so finelin keeps its clock source in the sign-off and the gate path waits on branch `sclk` for a cheaper sweep.
