@@ -18,12 +18,12 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. The sampler clock now stops while the frame is armed and waiting, and pixel_logic captures through a two-stage pipeline. The rows that these changes move come from `signoff sim` runs of one bench at each corner on commit 70a0c6e (marked *), outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. The sampler clock now stops while the frame is armed and waiting, and pixel_logic captures through a two-stage pipeline. The rows that these changes move come from `signoff sim` runs of one bench at each corner (marked *), on commit 8c2b574 for the pixel and model benches and 70a0c6e for the logic bench, outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | PIXEL_STOP |
-| power | pixel.power_mw | at most 1.0 mW at tt | PIXEL_POWER |
+| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 * | 0.65 * | 0.15 * |
+| power | pixel.power_mw | at most 1.0 mW at tt | 0.656 * | | |
 | fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0 | 0 | 0.63 |
 | fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.20 | 0.20 | 0.21 |
 | trim_range (both configurations) | trim.range_pct | at least 45% | 46.70 | 51.20 | 44.30, unmet |
@@ -37,7 +37,7 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model * (no corner bears on it) | | |
 | flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c, the same pixel_logic (the flow times its own slow and fast corners) | | |
 
-PIXEL_NOTE The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.632, 2.071 and 1.375 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs one or more of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. The routed pixel_logic of commit 53b068c draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist), against 0.49 mW for the synthesised netlist in the pixel bench, and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
+The power row is set at tt alone, and the same runs gave 0.497 mW at ss_cold and 0.920 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.614 mW, and the pixel draws 1.351 mW while the frame is off, with SCLK running, and 34.1 pJ for a hit (`doc/datasheet.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.632, 2.071 and 1.375 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs one or more of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. The routed pixel_logic of commit 53b068c draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist), against 0.614 mW for the synthesised netlist in the pixel bench, and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
 
 finelin through the pixel's clock gate path (branch `sclk`, commit 82cf1aa, `signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`) gave slope_error_pct 1.45, 0.06 and 1.45 and dnl_max_lsb 0.10 at tt, ss_cold and ff_hot, against 0 and 0 at tt from a clock source, because code widths vary by one stop (20 ps) through the gate. It is not in the sign-off yet, because each run took about 45% more CPU time (`signoff/pending`, finelin_gate_path). `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`): every late or narrow pulse found tap 1 low.
 
@@ -86,9 +86,9 @@ CPU time of one run is the user time of a `signoff sim` run of the bench, one th
 | trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | 465 s at tt | commit 722afee, one other run sharing the machine |
 | trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | as above | |
 | finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | 969 s at tt | commit 6b99599, with other runs sharing the machine |
-| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | PIXEL_CPU | commit 70a0c6e, with seven other runs sharing the machine |
+| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | 1759 s at tt, 1831 s at ss_cold, 1723 s at ff_hot | commit 8c2b574, with seven other runs sharing the machine |
 | logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | | 10.6 s | commit 8c2b574 |
 | model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | | 413 s at tt, 429 s at ss_cold, 416 s at ff_hot | commit 8c2b574, with seven other runs sharing the machine |
 | flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
 
-Added up on this machine, the benches come to about 36,600 s (10.2 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 80 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).
+Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 85 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).

@@ -71,20 +71,20 @@ The hold-off grows about exponentially with VHOLD and moves strongly with the co
 
 ## Results
 
-The figures are in the results table of `README.md`, each with the run that made it. In the sign-off run of the `.ci/run` of commit 67f4280, on the extracted fine TDC, the pixel bench decodes the photon at 162.25 ns within 0.15, 0.35 and 0.15 LSB at tt, ss_cold and ff_hot, and the pixel drew 1.08 mW at tt with both clocks running, over the 1.0 mW limit. With SCLK stopped while the frame is armed and waiting, it draws 0.533 mW (below).
+The figures are in the results table of `README.md`, each with the run that made it and whether it comes from the model, the schematic or the extracted layout. The pixel bench decodes the photon at 162.25 ns within 0.15, 0.65 and 0.15 LSB at tt, ss_cold and ff_hot, with the fine TDC extracted (`signoff sim signoff/suwtof.toml pixel --corner CORNER` on commit 8c2b574).
 
 ### Power
 
-The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt` on commit 50231f7, trim code 15, extracted fine TDC, synthesised pixel_logic without its routed clock tree) gives the power of each supply pin. The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
+The pixel bench gives the power of each supply pin (same runs, extracted fine TDC, synthesised pixel_logic without its routed clock tree). The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
 
-| Supply | Armed (mW) | Frame off (mW) | Energy of a hit (pJ) |
-|---|---|---|---|
-| VDD_FRONT | under 0.0001 | | 1.0 |
-| VDD_TDC | 0.042 | | 26.3 |
-| VDD_LOGIC | 0.491 | | 0.8 |
-| All | 0.533 | 0.776 | 28.0 |
+| Supply | Armed at tt (mW) | Frame off at tt (mW) | Energy of a hit at tt (pJ) | Armed at ss_cold (mW) | Armed at ff_hot (mW) |
+|---|---|---|---|---|---|
+| VDD_FRONT | under 0.0001 | | 1.0 | under 0.0001 | 0.0017 |
+| VDD_TDC | 0.042 | | 24.7 | 0.026 | 0.086 |
+| VDD_LOGIC | 0.614 | | 8.4 | 0.471 | 0.833 |
+| All | 0.656 | 1.351 | 34.1 | 0.497 | 0.920 |
 
-Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The logic's share is small, because the capture registers switch once and the banks stop counting after the capture. The frame-off power is 0.24 mW above the armed power, although the banks are held in reset, because SCLK then clocks the ten samplers and their spine at 500 MHz. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.533 a + 0.776 (1 - a) mW plus 28 pJ times r.
+The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 0.70 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.656 a + 1.351 (1 - a) mW plus 34 pJ times r at tt. The routed pixel_logic, with its clock gates and wire loads, draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist of commit 53b068c), and is not in the pixel bench yet.
 
 ### Curves
 
