@@ -107,7 +107,7 @@ def test_synthesised_netlist(tmp_path):
 
 
 ROUTED = ROOT / "tests" / "cases" / "pixel_logic_routed.cdl"
-ROUTED_SPEF = ROOT / "tests" / "cases" / "pixel_logic_routed.spef"
+ROUTED_SPEF = ROOT / "tests" / "cases" / "pixel_logic_routed_spef.txt"
 ROUTED_SUPPLIES = {"VDD": "VPWR", "VSS": "VGND"}
 
 
