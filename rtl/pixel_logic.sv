@@ -102,14 +102,34 @@ module pixel_logic (
 
   assign reset_n = reset_sync[1];
 
-  // Capture clocks. Each is CLKF through one gate of its own, driving at
-  // most 7 registers straight from the gate, and at most 11 for QCAP and PH. The sample gate runs at every
-  // edge from the STOP to the capture, the same edges as SCLK, and while the
-  // frame is off. The flag gate runs at the same edges and also at the edge
-  // after t = 0. The bank copy gates run with the sample gate in the frame,
-  // from CLKF 0.56 ns later (slow corner), which gives the banks that much more
-  // time. The capture gates run at the capture edge, for QCAP and PH from CLKF
-  // 0.47 ns later and for A and B from the late CLKF.
+  // Late clock. The bank copy and capture gates, their two delay buffers and
+  // the PH sample need CLKF only from the STOP on, and at the edge after EN_q
+  // falls for a capture there, so one gate stops all their clock pins while
+  // the frame waits. STOP reaches it as it reaches the sampler gate.
+  logic frame_clock_enable;
+  logic clkf_frame;
+
+  sky130_fd_sc_hd__nand2b_1 frame_enable_gate (
+    .A_N (STOP),
+    .B   (enable_q),
+    .Y   (frame_clock_enable)
+  );
+
+  sky130_fd_sc_hd__dlclkp_4 frame_gate (
+    .CLK  (CLKF),
+    .GATE (frame_clock_enable),
+    .GCLK (clkf_frame)
+  );
+
+  // Capture clocks. Each is a clock through one gate of its own, driving at
+  // most 7 registers straight from the gate, and at most 11 for QCAP and PH.
+  // The sample gate runs on CLKF at every edge from the STOP to the capture,
+  // the same edges as SCLK, and while the frame is off. The flag gate runs on
+  // CLKF at the same edges and also at the edge after t = 0. The bank copy
+  // gates run with the sample gate in the frame, from the late clock 0.56 ns
+  // later (slow corner), which gives the banks that much more time. The
+  // capture gates run at the capture edge, for QCAP and PH from the late clock
+  // 0.47 ns later and for A and B from the later copy.
   logic sample_enable, bank_copy_enable, flag_enable;
   logic frame_off, frame_starting;
   logic clkf_capture, clkf_late;
@@ -144,8 +164,8 @@ module pixel_logic (
     .X  (flag_enable)
   );
 
-  sky130_fd_sc_hd__clkdlybuf4s15_2 clkf_buffer (.A(CLKF), .X(clkf_capture));
-  sky130_fd_sc_hd__clkdlybuf4s25_2 clkf_delay (.A(CLKF), .X(clkf_late));
+  sky130_fd_sc_hd__clkdlybuf4s15_2 clkf_buffer (.A(clkf_frame), .X(clkf_capture));
+  sky130_fd_sc_hd__clkdlybuf4s25_2 clkf_delay (.A(clkf_frame), .X(clkf_late));
 
   sky130_fd_sc_hd__dlclkp_4 sample_gate_0 (
     .CLK  (CLKF),
@@ -198,10 +218,12 @@ module pixel_logic (
     );
   end
 
-  // CLKC phase, sampled halfway between CLKC edges
+  // CLKC phase, sampled halfway between CLKC edges on the late clock. The
+  // first stage reads it only at an edge whose late clock pulse before it ran
+  // whole, because the sample at the first edge after the STOP has tap 1 low.
   logic clkc_sample;
 
-  always_ff @(negedge CLKF)
+  always_ff @(negedge clkf_frame)
     clkc_sample <= CLKC;
 
   // Dual-edge counter banks. Bank A takes f(B) while CLKC is high and bank B
