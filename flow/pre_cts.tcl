@@ -14,7 +14,7 @@ set_dont_touch [get_cells tune_buffer]
 # Drive every clock net straight from its cell. Each gate drives at most 14
 # registers or latches, and the tree builder would add latency that the capture paths
 # can't spare at the slow corner.
-set short_nets [get_nets -quiet {CLKF clkf_frame clkf_n clkf_capture clkf_late SCLK sample_clock* flag_clock
+set short_nets [get_nets -quiet {CLKF clkf_frame clkf_n clkf_late SCLK sample_clock* flag_clock
   bank_copy_clock_* capture_clock_* clock_a clock_b}]
 if {[llength $short_nets] > 0} {
   set_cts_config -skip_nets $short_nets

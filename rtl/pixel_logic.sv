@@ -47,7 +47,7 @@ module pixel_logic (
   logic hit_kept;
 
   // Frame enable, and its copy one edge later. They are registered on CLKF
-  // itself, with the PH sample, because they must see every edge.
+  // itself, because they must see every edge.
   always_ff @(posedge CLKF or negedge reset_n)
     if (!reset_n) begin
       enable_q     <= 1'b0;
@@ -102,10 +102,10 @@ module pixel_logic (
 
   assign reset_n = reset_sync[1];
 
-  // Late clock. The bank copy and capture gates, their two delay buffers and
-  // the PH sample need CLKF only from the STOP on, and at the edge after EN_q
-  // falls for a capture there, so one gate stops all their clock pins while
-  // the frame waits. STOP reaches it as it reaches the sampler gate.
+  // Late clock. The bank copy and capture gates and their delay buffer need
+  // CLKF only from the STOP on, and at the edge after EN_q falls for a capture
+  // there, so one gate stops all their clock pins while the frame waits. STOP
+  // reaches it as it reaches the sampler gate.
   logic frame_clock_enable;
   logic clkf_frame;
 
@@ -129,10 +129,10 @@ module pixel_logic (
   // gates run with the sample gate in the frame, from the late clock 0.56 ns
   // later (slow corner), which gives the banks that much more time. The
   // capture gates run at the capture edge, for QCAP and PH from the late clock
-  // 0.47 ns later and for A and B from the later copy.
+  // itself and for A and B from its delayed copy.
   logic sample_enable, bank_copy_enable, flag_enable;
   logic frame_off, frame_starting;
-  logic clkf_capture, clkf_late;
+  logic clkf_late;
   logic capture;
   logic [1:0] sample_clock;
   logic flag_clock;
@@ -164,7 +164,6 @@ module pixel_logic (
     .X  (flag_enable)
   );
 
-  sky130_fd_sc_hd__clkdlybuf4s15_2 clkf_buffer (.A(clkf_frame), .X(clkf_capture));
   sky130_fd_sc_hd__clkdlybuf4s25_2 clkf_delay (.A(clkf_frame), .X(clkf_late));
 
   sky130_fd_sc_hd__dlclkp_4 sample_gate_0 (
@@ -186,7 +185,7 @@ module pixel_logic (
   );
 
   sky130_fd_sc_hd__dlclkp_4 capture_gate_q (
-    .CLK  (clkf_capture),
+    .CLK  (clkf_frame),
     .GATE (capture),
     .GCLK (capture_clock_q)
   );
@@ -217,14 +216,6 @@ module pixel_logic (
       .GCLK (capture_clock_b[half])
     );
   end
-
-  // CLKC phase, sampled halfway between CLKC edges on the late clock. The
-  // first stage reads it only at an edge whose late clock pulse before it ran
-  // whole, because the sample at the first edge after the STOP has tap 1 low.
-  logic clkc_sample;
-
-  always_ff @(negedge clkf_frame)
-    clkc_sample <= CLKC;
 
   // Dual-edge counter banks. Bank A takes f(B) while CLKC is high and bank B
   // takes f(A) while CLKC is low. Each bank opens on the CLKF falling edge
@@ -280,8 +271,8 @@ module pixel_logic (
     );
   end
 
-  // First stage. At every edge from the STOP on it takes the samplers' Q, the
-  // PH sample and both banks. A sample counts only if the first stage already
+  // First stage. At every edge from the STOP on it takes the samplers' Q and
+  // both banks, and the CLKC phase half a period later. A sample counts only if the first stage already
   // ran at the edge before in this frame, so the sample was taken by an SCLK
   // edge after t = 0 and a sample left in the samplers never captures.
   logic [10:1] sample_q;
@@ -296,9 +287,15 @@ module pixel_logic (
 
   always_ff @(posedge sample_clock[1]) begin
     sample_q[10:7] <= Q[10:7];
-    sample_phase   <= clkc_sample;
     sample_valid   <= sampled & enable_q;
   end
+
+  // CLKC phase, sampled halfway between CLKC edges. The first stage takes it
+  // at the falling edge after each of its edges, where CLKC has the opposite
+  // level to the half period before the edge, so it keeps the inverse. The
+  // capture reads it a whole period later.
+  always_ff @(negedge sample_clock[1])
+    sample_phase <= ~CLKC;
 
   for (genvar half = 0; half < 2; half++) begin : copy
     always_ff @(posedge bank_copy_clock_a[half])
