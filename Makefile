@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export TMPDIR ?= /tmp
 
-.PHONY: all netlist flow routed layout layout-png extracted test pixel signoff crossings clkc-skew sclk-gate holdoff-sweep plots range-record clean
+.PHONY: all netlist flow routed layout layout-png extracted test pixel signoff crossings clkc-skew sclk-gate holdoff-sweep plots range-record logic-power clean
 
 all: netlist
 
@@ -89,6 +89,18 @@ sclk-gate: extracted
 	cp build/signoff/suwtof-sclk-gate.sim.sclk_gate/spec/sclk_gate/ss_cold/command.log build/sclk_gate/command.log \
 	&& grep '^|' build/sclk_gate/command.log > build/sclk_gate/table.md && cat build/sclk_gate/table.md || status=1; \
 	exit $$status
+
+# Record the power of pixel_logic alone at tt, armed with both clocks running, its kit cells
+# extracted, outside the sign-off. Set LOGIC=routed for the routed netlist.
+LOGIC ?= synthesised
+LOGIC_NETLIST = $(if $(filter routed,$(LOGIC)),pixel_logic_routed.sp,pixel_logic.sp)
+
+logic-power: build/logic/$(LOGIC_NETLIST)
+	mkdir -p build/logic_power
+	sed 's#^\.include \.\./build/logic/pixel_logic\.sp$$#.include ../logic/$(LOGIC_NETLIST)#' \
+		benches/logic_power.sp > build/logic_power/logic_power.sp
+	grep -q '^\.include \.\./logic/$(LOGIC_NETLIST)$$' build/logic_power/logic_power.sp
+	signoff sim benches/logic_power.toml logic_power --corner tt --out build/logic_power/$(LOGIC)
 
 # Run the whole sign-off
 signoff: netlist extracted

@@ -164,7 +164,7 @@ The project was read against the plan after the fine TDC was drawn and judged ex
      - serious
      - The pixel drew 1.080 mW at tt on the drawn core, because the ten samplers, their spine and clock buffer ran at 500 MHz through the whole armed frame.
      - SCLK runs while the frame is off and from the STOP to the capture, and stops while the frame is armed and waiting. pixel_logic takes STOP and gates SCLK through a kit clock gate.
-     - Row power at tt, with the pixel bench printing the front end, the fine TDC and pixel_logic beside the total. ``signoff sim signoff/suwtof.toml pixel --corner tt`` on commit 8c2b574 gave 0.656 mW (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.614 mW on the synthesised netlist). The routed pixel_logic is not in the pixel bench yet (``signoff/pending``, routed_logic_in_pixel).
+     - Row power at tt, with the pixel bench printing the front end, the fine TDC and pixel_logic beside the total. ``signoff sim signoff/suwtof.toml pixel --corner tt`` on commit 8c2b574 gave 0.656 mW with the kit cells taken without junction areas, and the row failed once they were extracted (U7). On commit b9e4bee, with them extracted, it gives 0.788 mW (front end under 0.1 uW, fine TDC 0.042 mW, pixel_logic 0.745 mW on the synthesised netlist). The routed pixel_logic is not in the pixel bench yet (``signoff/pending``, routed_logic_in_pixel).
    * - U2
      - serious
      - A latch clock gate whose enable lands in its setup window can release a late pulse anywhere in the 1 ns high phase, which would sample tap 1 high one edge early or leave a sampler between the rails.
@@ -190,3 +190,8 @@ The project was read against the plan after the fine TDC was drawn and judged ex
      - STOP was missing from pixel_logic's ports, and with SCLK stopped while armed only the flush while the frame is off keeps stale samples out.
      - STOP is a port of pixel_logic. The flush keeps the samplers at zero until the STOP starts the clock.
      - pixel_logic's STOP port, wired in ``circuit/pixel.sp``. The pixel bench, whose later frames each follow a hit. The RTL test in ``tests/rtl/pixel_tb.sv`` and the logic bench's held-samples case, which check that every frame after a hit decodes.
+   * - U7
+     - serious
+     - With the kit cells extracted, the armed pixel drew 1.101 mW at tt.
+     - Idle capture gates, their delay buffers and the PH sample stop while the frame waits.
+     - Row power at tt, every kit cell extracted: 0.788 mW on commit b9e4bee.

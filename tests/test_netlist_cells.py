@@ -1,4 +1,4 @@
-"""Kit cells of the synthesised pixel_logic against the pixel bench's cell list."""
+"""Kit cells of the synthesised pixel_logic against the pixel bench's cell list, and the kit cells simulated from their layouts."""
 
 import re
 import tomllib
@@ -50,3 +50,32 @@ def test_pixel_bench_lists_every_kit_cell():
     assert used, "the synthesised netlist has no kit cell"
     missing = used - bench_cells(config, "pixel")
     assert not missing, f"cells missing from the pixel bench's cell list: {sorted(missing)}"
+
+
+def plain_kit_cells(config):
+    """Kit cells that a bench names but no [[cell]] entry takes from the kit's extracted layout."""
+    extracted = set()
+    for entry in config.get("cell", []):
+        if entry.get("parasitics") == "c" and entry.get("schematic") == "":
+            extracted.add(entry["name"])
+    named = set()
+    for bench in config.get("bench", []):
+        cells = bench.get("cell", [])
+        named |= {cells} if isinstance(cells, str) else set(cells)
+    return {cell for cell in named if cell.startswith("sky130_fd_sc_hd__")} - extracted
+
+
+def test_plain_kit_cell_found():
+    config = {
+        "bench": [{"name": "pixel", "cell": ["aqc", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_2"]}],
+        "cell": [{"name": "sky130_fd_sc_hd__inv_1", "schematic": "", "parasitics": "c"},
+                 {"name": "sky130_fd_sc_hd__buf_2", "schematic": ""}],
+    }
+    assert plain_kit_cells(config) == {"sky130_fd_sc_hd__buf_2"}
+
+
+def test_every_bench_kit_cell_extracted():
+    config = tomllib.loads((ROOT / "signoff/suwtof.toml").read_text())
+    plain = plain_kit_cells(config)
+    assert not plain, f"kit cells simulated from the kit's SPICE: {sorted(plain)}"
+

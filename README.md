@@ -18,12 +18,12 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. The sampler clock now stops while the frame is armed and waiting, and pixel_logic captures through a two-stage pipeline. The rows that these changes move come from `signoff sim` runs of one bench at each corner (marked *), on commit 8c2b574 for the pixel and model benches and 70a0c6e for the logic bench, outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. Every kit cell, in pixel_logic and in the benches, is simulated from the kit's layout as `signoff` extracts it, with its junction areas and cell wiring. The sampler clock stops while the frame is armed and waiting, pixel_logic captures through a two-stage pipeline, and its bank copy and capture gates run on a late clock that also stops while the frame waits. The rows that these changes move come from `signoff sim` runs of one bench at each corner (marked *), on commit b9e4bee for the pixel, model and logic benches, and from `make flow` on the same commit for the flow rows, outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 * | 0.65 * | 0.15 * |
-| power | pixel.power_mw | at most 1.0 mW at tt | 0.656 * | | |
+| power | pixel.power_mw | at most 1.0 mW at tt | 0.788 * | | |
 | fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0 | 0 | 0.63 |
 | fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.20 | 0.20 | 0.21 |
 | trim_range (both configurations) | trim.range_pct | at least 45% | 46.70 | 51.20 | 44.30, unmet |
@@ -35,9 +35,9 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
 | model | model.code_error_lsb | at most 1 LSB | 1 * | 1 * | 1 * |
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model * (no corner bears on it) | | |
-| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.000 ns and 0.1045 ns, in `signoff sim signoff/suwtof.toml flow` on commit 53b068c, the same pixel_logic (the flow times its own slow and fast corners) | | |
+| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.0466 ns and 0.0779 ns * (the flow times its own slow and fast corners) | | |
 
-The power row is set at tt alone, and the same runs gave 0.497 mW at ss_cold and 0.920 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.614 mW, and the pixel draws 1.351 mW while the frame is off, with SCLK running, and 34.1 pJ for a hit (`doc/datasheet.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.632, 2.071 and 1.375 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs one or more of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. The routed pixel_logic of commit 53b068c draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist), against 0.614 mW for the synthesised netlist in the pixel bench, and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
+The power row is set at tt alone, and the same runs gave 0.618 mW at ss_cold and 1.038 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.745 mW, and the pixel draws 1.973 mW while the frame is off, with SCLK running, and 42.7 pJ for a hit (`doc/datasheet.md`). The kit's SPICE cells, with W and L alone, had given 0.656 mW for the earlier pixel_logic, and with the cells extracted that pixel_logic took the pixel to 1.101 mW at tt (`doc/failures.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.631, 2.070 and 1.374 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs two to four of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised (`make logic-power` on commit b9e4bee), and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
 
 finelin through the pixel's clock gate path (branch `sclk`, commit 82cf1aa, `signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`) gave slope_error_pct 1.45, 0.06 and 1.45 and dnl_max_lsb 0.10 at tt, ss_cold and ff_hot, against 0 and 0 at tt from a clock source, because code widths vary by one stop (20 ps) through the gate. It is not in the sign-off yet, because each run took about 45% more CPU time (`signoff/pending`, finelin_gate_path). `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`): every late or narrow pulse found tap 1 low.
 
@@ -56,7 +56,7 @@ make routed   # the routed pixel_logic as a SPICE subcircuit with its extracted 
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
+`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make logic-power` records the armed power of pixel_logic alone at tt with its kit cells extracted (`benches/logic_power.sp` through `benches/logic_power.toml`), and `make logic-power LOGIC=routed` that of the routed netlist. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
 
 ## Files
 
@@ -68,7 +68,7 @@ make test     # run the unit tests of the measurement code and the RTL
 | `model/` | the timed SystemVerilog model of the whole pixel around pixel_logic and tof_decode, and its ideal delays |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`), and the SPICE netlist of the routed pixel_logic with its extracted wire loads (`make routed`), both written to `build/logic/` |
 | `flow/` | the stock flow of pixel_logic and tof_decode on sky130hd (`flow/run.sh`, `make flow`, written to `build/flow/`), their constraints, and the flow's settings and hooks |
-| `benches/` | ngspice decks (aqc, holdoff, hold-off sweep, trim, startup), command benches (finelin, pixel, model, flow, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate, full range of the model, datasheet plots), the APD bench model, the early power deck of pixel_logic |
+| `benches/` | ngspice decks (aqc, holdoff, hold-off sweep, trim, startup), command benches (finelin, pixel, model, flow, and logic with its Icarus testbenches), the records outside the sign-off (crossings, CLKC skew, sampler clock gate, full range of the model, datasheet plots), the APD bench model, the power record of pixel_logic alone |
 | `measure/` | measurement code of the command benches: ngspice runs, trim search, linearity, pixel figures, the Icarus decode, the model's block delays, the sampler clock pulses of the gate record, the hold-off sweep and the datasheet curves, the flow's reports |
 | `signoff/` | the two sign-off configurations (suwtof, fine_tdc), the locked copies of their limits, and the list of open items |
 | `tests/` | unit tests (pytest), RTL testbenches in `tests/rtl/`, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
@@ -86,9 +86,9 @@ CPU time of one run is the user time of a `signoff sim` run of the bench, one th
 | trim (32 codes on the extracted fine TDC) | suwtof | 3 | 174 s at tt | 465 s at tt | commit 722afee, one other run sharing the machine |
 | trim | fine_tdc | 3, and 3 more for the planted layout fault, with a rebuild of the layout and its extraction | as above | as above | |
 | finelin (trim search and 121 frames of 8 or 10 ns) | suwtof | 27 (three corners, with eight mismatch samples at each) | 315 s at tt | 969 s at tt | commit 6b99599, with other runs sharing the machine |
-| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | 1759 s at tt, 1831 s at ss_cold, 1723 s at ff_hot | commit 8c2b574, with seven other runs sharing the machine |
+| pixel (trim search and three frames) | suwtof | 3 | 455 s at tt | about 1,500 s a corner (5,719 s with the three model runs, in one `signoff sim` of both benches at the three corners) | commit b9e4bee, with kit cells extracted and up to eight other runs sharing the machine; the split between the benches assumes the model runs took about 420 s each, as before |
 | logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | | 10.6 s | commit 8c2b574 |
-| model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | | 413 s at tt, 429 s at ss_cold, 416 s at ff_hot | commit 8c2b574, with seven other runs sharing the machine |
+| model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | | 413 s at tt, 429 s at ss_cold, 416 s at ff_hot on commit 8c2b574; with the pixel runs above on commit b9e4bee | commit 8c2b574, with seven other runs sharing the machine |
 | flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
 
 Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 85 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).

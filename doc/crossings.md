@@ -11,6 +11,7 @@ The crossing corners are defined in `benches/crossings.toml`, which includes `si
 | ss_cold_low_rc | ss | 1.62 V | -40 C | low |
 | ff_hot_low_vdd | ff | 1.62 V | 85 C | low |
 | ff_hot_high_rc | ff | 1.98 V | 85 C | high |
+| ff_cold_high_vdd | ff | 1.98 V | -40 C | low |
 
 ## Running the records
 
@@ -38,7 +39,12 @@ The front-end figures are from the schematics, the trim figures from the extract
 
 The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, where the hot reset switch has only 1.62 V of gate drive. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than at ss_cold, because the low capacitors shrink the ramp capacitor.
 
-The trim span follows the passives more than the transistors. High resistors and capacitors widen it (52.9% at ff_hot_high_rc, against 44.3% at ff_hot), and low ones narrow it (42.9% at ff_hot_low_vdd). The step row then misses wherever the span is wide, because the largest step is about 1.04 times the mean there. The mid-span delay stays between 180 and 271 ps, so 200 ps lies inside the span at every crossing. These misses are those of the sign-off corners, and `signoff/pending` holds them with the analysis of the three attempts in `doc/failures.md`.
+The trim span follows the passives more than the transistors. High resistors and capacitors widen it (52.9% at ff_hot_high_rc, against 44.3% at ff_hot), and low ones narrow it (42.9% at ff_hot_low_vdd). The step row then misses wherever the span is wide, because the largest step is about 1.04 times the mean there. The mid-span delay stays between 180 and 271 ps, so 200 ps lies inside the span at these three crossings. These misses are those of the sign-off corners, and `signoff/pending` holds them with the analysis of the three attempts in `doc/failures.md`.
+
+## Fast transistors at 1.98 V and -40 C
+
+At 1.98 V the stage is faster cold than hot, so fast transistors at -40 C give the fastest line of the stated ranges, faster than ff_hot. No code reaches a line of 2.0 ns there. The trim bench at ff_cold_high_vdd (`signoff sim benches/crossings.toml trim --corner ff_cold_high_vdd --samples 0` on commit e6adb00) gives a longest stage of 186.6 ps at code 31, a line of 1.866 ns, with a span of 44.75% (missed) and a largest step of 2.97%. Whenever the line is shorter than the 2 ns coarse step, the code at the coarse boundary takes the remainder and is wider than the others, so fine_dnl fails there. This corner is not yet run for the front-end benches.
+
 
 ## Results with CLKC skew
 

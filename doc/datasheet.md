@@ -10,13 +10,13 @@ The STOP edge runs down a line of ten current-starved stages of 200 ps each. Ten
 
 where N is the coarse count of e1 in 2 ns steps from the frame start, and L is the pixel latency from the photon to the STOP at the first tap. TOF fits 18 bits.
 
-A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. SCLK stops while the frame waits for a STOP, starts at the STOP and runs while the frame is off, so that the samplers flush to zero once the line has cleared. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left in the samplers never captures. The capture is a two-stage pipeline. Its registers run on clocks of their own, each CLKF through a single clock gate, so they draw no clock power while the frame waits. At every edge from the STOP on, the first stage takes the sample, both counter banks and the phase bit PH (CLKC sampled on the CLKF falling edge). One edge later, if the first stage holds a counted sample with tap 1 high, the second stage takes it into QCAP, A, B and PH, and HIT is set. The sample taken at e1 is thus captured at e3 with the counter state of e2, which leaves the first stage the whole CLKF period less the samplers' clock to Q, and the capture decision a whole period. A sample taken at the frame's second-last edge is captured at the edge after EN_q falls. SCLK stops after e3 until the frame ends. The captured outputs hold until the next frame's t = 0.
+A frame starts when EN is sampled high. pixel_logic registers EN on CLKF (EN_q), and t = 0 is the CLKF rising edge at which EN_q rises. While EN_q is high the counter banks count until the capture and ARM (EN_q and not HIT) enables the stop latch. SCLK stops while the frame waits for a STOP, starts at the STOP and runs while the frame is off, so that the samplers flush to zero once the line has cleared. Only samples taken at least one SCLK edge after ARM rose are counted, so a sample left in the samplers never captures. The capture is a two-stage pipeline. Its registers run on clocks of their own, each from a clock gate, so they draw no clock power while the frame waits. The gates of the first stage run on CLKF. The bank copy and capture gates run on a late clock, CLKF through one more gate that is enabled by the STOP or by EN_q low, so their clock pins and delay buffer also stop while the frame waits. At every edge from the STOP on, the first stage takes the sample and both counter banks, and at the CLKF falling edge after it the phase bit PH (the inverse of CLKC there, which is the CLKC level of the half period before the edge). One edge later, if the first stage holds a counted sample with tap 1 high, the second stage takes it into QCAP, A, B and PH, and HIT is set. The sample taken at e1 is thus captured at e3 with the counter state of e2, which leaves the first stage the whole CLKF period less the samplers' clock to Q, and the capture decision a whole period. A sample taken at the frame's second-last edge is captured at the edge after EN_q falls. SCLK stops after e3 until the frame ends. The captured outputs hold until the next frame's t = 0.
 
 SCLK also stops while the frame is armed and waiting, because the samplers and their clock spine draw most of the fine TDC's power, and only the edges after a STOP carry information. The STOP starts it through a latch clock gate in pixel_logic (the kit's dlclkp), enabled by the STOP and ARM or by EN_q low. The STOP's rising edge reaches the line through stop_delay, a delay of 1.3 to 2.0 ns over the corners, so that every sampler clock pulse that the gate releases reaches the samplers before the STOP reaches tap 1. This also holds for a pulse that the gate releases late, when the enable lands in its setup window, anywhere in the 1 ns high phase of CLKF. A CLKF edge that the enable reaches first samples tap 1 low and does not count. The STOP's falling edge passes stop_delay at once, so the line clears within the frame-off time. The calibrated latency L includes stop_delay.
 
 The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the first stage never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
-The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns.
+The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns. With fast transistors at 1.98 V and -40 C no code reaches 2.0 ns (the longest gives 1.866 ns, `doc/crossings.md`), so the code at the coarse boundary is wider and fine_dnl fails there.
 
 ## Ports
 
@@ -75,16 +75,16 @@ The figures are in the results table of `README.md`, each with the run that made
 
 ### Power
 
-The pixel bench gives the power of each supply pin (same runs, extracted fine TDC, synthesised pixel_logic without its routed clock tree). The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
+The pixel bench gives the power of each supply pin, with the fine TDC extracted and pixel_logic as synthesised, every kit cell of it simulated from the kit's layout with its junction areas and cell wiring, and without the routed clock tree and wire loads (`signoff sim signoff/suwtof.toml pixel --corner CORNER` on commit b9e4bee). The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
 
 | Supply | Armed at tt (mW) | Frame off at tt (mW) | Energy of a hit at tt (pJ) | Armed at ss_cold (mW) | Armed at ff_hot (mW) |
 |---|---|---|---|---|---|
 | VDD_FRONT | under 0.0001 | | 1.0 | under 0.0001 | 0.0017 |
-| VDD_TDC | 0.042 | | 24.7 | 0.026 | 0.086 |
-| VDD_LOGIC | 0.614 | | 8.4 | 0.471 | 0.833 |
-| All | 0.656 | 1.351 | 34.1 | 0.497 | 0.920 |
+| VDD_TDC | 0.042 | | 24.4 | 0.026 | 0.086 |
+| VDD_LOGIC | 0.745 | | 17.3 | 0.592 | 0.951 |
+| All | 0.788 | 1.973 | 42.7 | 0.618 | 1.038 |
 
-The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 0.70 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.656 a + 1.351 (1 - a) mW plus 34 pJ times r at tt. The routed pixel_logic, with its clock gates and wire loads, draws 0.655 mW armed at tt on its own (`benches/logic_power.sp` on the routed netlist of commit 53b068c), and is not in the pixel bench yet.
+The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 1.19 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz, and the late clock runs as well. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.788 a + 1.973 (1 - a) mW plus 43 pJ times r at tt. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised (`make logic-power` on commit b9e4bee). The pixel bench does not take the routed netlist yet.
 
 ### Curves
 
@@ -114,20 +114,20 @@ The drawn fine TDC, 380.2 by 91.0 um (`make layout-png`).
 | Delay | Meaning | Ideal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | FRONT_END_NS | photon to DET rising | 0.4 | 0.230 | 0.288 | 0.201 |
-| DET_WIDTH_NS | DET high until the hold-off resets the AQC; a photon meanwhile is lost | 2.0 | 1.562 | 3.017 | 1.023 |
-| LATCH_NS | DET rising to STOP rising, while ARM is high | 0.2 | 0.151 | 0.230 | 0.110 |
-| CLEAR_NS | ARM falling to STOP falling | 0.1 | 0.193 | 0.266 | 0.155 |
-| STOP_DELAY_NS | STOP rising to the line input rising (stop delay) | 0 | 1.632 | 2.071 | 1.375 |
-| STOP_FALL_NS | STOP falling to the line input falling | 0 | 0.155 | 0.239 | 0.120 |
-| tap_ns(1), tap_ns(10) | line input to tap 1 and to tap 10 | 0.2, 2.0 | 0.635, 2.430 | 0.730, 2.526 | 0.597, 2.426 |
-| aperture_ns(k) | how long after its clock edge sampler k takes its tap, the same for every sampler | 0 | 0.286 | 0.431 | 0.253 |
-| SCLK_NS | CLKF rising to SCLK at the fine TDC | 0 | 0.327 | 0.582 | 0.254 |
-| CLK_TO_Q_NS | SCLK at the fine TDC to Q, the slowest sampler well clear of its threshold | 0.3 | 0.439 | 0.668 | 0.344 |
+| DET_WIDTH_NS | DET high until the hold-off resets the AQC; a photon meanwhile is lost | 2.0 | 1.564 | 3.017 | 1.026 |
+| LATCH_NS | DET rising to STOP rising, while ARM is high | 0.2 | 0.152 | 0.232 | 0.111 |
+| CLEAR_NS | ARM falling to STOP falling | 0.1 | 0.195 | 0.269 | 0.157 |
+| STOP_DELAY_NS | STOP rising to the line input rising (stop delay) | 0 | 1.631 | 2.070 | 1.374 |
+| STOP_FALL_NS | STOP falling to the line input falling | 0 | 0.157 | 0.239 | 0.117 |
+| tap_ns(1), tap_ns(10) | line input to tap 1 and to tap 10 | 0.2, 2.0 | 0.633, 2.432 | 0.733, 2.518 | 0.594, 2.426 |
+| aperture_ns(k) | how long after its clock edge sampler k takes its tap, the same for every sampler | 0 | 0.301 | 0.423 | 0.254 |
+| SCLK_NS | CLKF rising to SCLK at the fine TDC | 0 | 0.388 | 0.690 | 0.298 |
+| CLK_TO_Q_NS | SCLK at the fine TDC to Q, the slowest sampler well clear of its threshold | 0.3 | 0.442 | 0.671 | 0.346 |
 | ENABLE_NS | how much sooner than the CLKF edge the STOP must rise for the sampler clock gate to pass that edge | 0 | 0 | 0 | 0 |
 
 All delays are in ns. The stop latch sets STOP on DET rising while ARM is high and clears it while ARM is low. Sampler k reads its tap high when the tap's arrival, tap_ns(k) after the line input, comes before its clock edge plus aperture_ns(k). The ideal delays are in `model/pixel_model_delays.svh`. To simulate a corner, compile the model with `PIXEL_MODEL_DELAYS` set to a delay file that the model bench wrote at that corner (`spec/model/CORNER/model/pixel_model_delays.svh` in its run folder).
 
-The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit 0e38ef0, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 1, 4 and 3 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low. The model's logic has no delays, so ARM rises exactly at t = 0, while the transistor stop latch needs ARM some time before DET: at ss_cold a DET 0.08 ns after ARM gave no STOP, and the model counts such a photon.
+The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit b9e4bee, with the kit cells simulated from their extracted layouts, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 2, 4 and 2 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low. The model's logic has no delays, so ARM rises exactly at t = 0, while the transistor stop latch needs ARM some time before DET: at ss_cold a DET 0.08 ns after ARM gave no STOP, and the model counts such a photon.
 
 ### Full range
 
@@ -153,4 +153,4 @@ The design follows the 0.18 um pixel described in "High precision pixel readout 
 
 ## Limits of this cut
 
-The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. pixel_logic does not yet close its timing at the kit's slow Liberty corner, and the pixel bench does not yet take the routed pixel_logic. Every open item is listed in `signoff/pending` with its best figure.
+The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. The pixel bench does not yet take the routed pixel_logic. With fast transistors at 1.98 V and -40 C the trim's longest code gives a line shorter than 2.0 ns, so fine_dnl fails there. Every open item is listed in `signoff/pending` with its best figure.

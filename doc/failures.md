@@ -102,6 +102,12 @@ Each note gives what was seen, its cause and the fix. The figures come from `sig
 
 **Late bank freeze.** The freeze comes from the first stage at e2, and no path from a rising edge reaches a bank gate half a period later at the slow corner. It is aimed at the bank opening after e3 with a multicycle path, and a gate that resolves late at the opening after e2 only cuts short a bank pulse that nothing reads.
 
+**Power counted without the kit cells' own capacitance.** The pixel bench took pixel_logic's kit cells from the kit's SPICE, which gives each transistor W and L only. With every kit cell simulated from its extracted layout (source and drain areas and the cell's own wiring), the armed pixel drew 1.101 mW at tt, pixel_logic 1.059 mW of it (`signoff sim signoff/suwtof.toml pixel --corner tt` on commit b7f6e46), against 0.656 mW before. A scratch deck outside the project's benches, with each instance of pixel_logic on its own supply, 70 ns armed at tt, put 0.37 mW in the 28 bank latches, 0.15 mW in the two CLKF delay buffers, 0.15 mW in the two bank gates, 0.05 mW in the PH sample and 0.013 mW in each of the nine capture and bank copy gates, which idle through the armed wait with their clock pins running. Those gates, their delay buffer and the PH register now stop while the frame waits, which the same deck put at 0.75 mW, and the pixel bench gives 0.788 mW at tt (commit b9e4bee). The extracted cells also lengthen the clock path to the samplers (SCLK_NS 0.388 ns at tt against 0.327 ns), and every stop row and the model row hold at the three corners.
+
+**Every capture clock behind the late clock's gate.** With the sample, flag and EN_q copy registers also behind the new gate, the flow missed setup at the slow corner by 0.41 ns from the EN_q copy into the gate's own enable, by 0.23 ns into the sampler gate's enable, and by 0.11 ns on the STOP's bound through an `or2_1`, and missed hold by 0.19 ns from the samplers' Q into the first stage, whose clock came 0.5 ns later than SCLK. Those registers stay on CLKF, and the enable is a `nand2b_1` of STOP and EN_q.
+
+**PH sample on the late clock.** Sampled on the late clock's falling edge, PH missed setup into the first stage by 0.007 ns at the slow corner, because the gate adds 0.6 ns there. The first stage now takes the inverse of CLKC at the sample clock's falling edge after each of its edges, and the flow meets setup with 0.047 ns.
+
 ## Delay spread over the corners: attempts
 
 The trim rows need 200 ps inside the span at every corner with the span between 45.0 and 46.5%. Two attempts are recorded, both on the topology of the plan (poly resistor into a diode NMOS, mirrored into a diode PMOS, two current-starved inverters, MIM units).
