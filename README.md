@@ -37,7 +37,7 @@ The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it
 | logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model * (no corner bears on it) | | |
 | flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.0466 ns and 0.0779 ns * (the flow times its own slow and fast corners) | | |
 
-The power row is set at tt alone, and the same runs gave 0.618 mW at ss_cold and 1.038 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.745 mW, and the pixel draws 1.973 mW while the frame is off, with SCLK running, and 42.7 pJ for a hit (`doc/datasheet.md`). The kit's SPICE cells, with W and L alone, had given 0.656 mW for the earlier pixel_logic, and with the cells extracted that pixel_logic took the pixel to 1.101 mW at tt (`doc/failures.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.631, 2.070 and 1.374 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs two to four of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised (`make logic-power` on commit b9e4bee), and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
+The power row is set at tt alone, and the same runs gave 0.618 mW at ss_cold and 1.038 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.745 mW, and the pixel draws 1.973 mW while the frame is off, with SCLK running, and 42.7 pJ for a hit (`doc/datasheet.md`). The kit's SPICE cells, with W and L alone, had given 0.656 mW for the earlier pixel_logic, and with the cells extracted that pixel_logic took the pixel to 1.101 mW at tt (`doc/failures.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.631, 2.070 and 1.374 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs two to four of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee), and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
 
 finelin through the pixel's clock gate path (branch `sclk`, commit 82cf1aa, `signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`) gave slope_error_pct 1.45, 0.06 and 1.45 and dnl_max_lsb 0.10 at tt, ss_cold and ff_hot, against 0 and 0 at tt from a clock source, because code widths vary by one stop (20 ps) through the gate. It is not in the sign-off yet, because each run took about 45% more CPU time (`signoff/pending`, finelin_gate_path). `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`): every late or narrow pulse found tap 1 low.
 
@@ -90,5 +90,6 @@ CPU time of one run is the user time of a `signoff sim` run of the bench, one th
 | logic (1508 frames on the timed model and the reset test in Icarus) | suwtof | 1, and 1 more for the planted logic fault | | 10.6 s | commit 8c2b574 |
 | model (trim search, front end, aperture sweep of 7 frames, 20 photons through the transistors and the model) | suwtof | 3, and 3 more for the planted circuit fault on the model row | | 413 s at tt, 429 s at ss_cold, 416 s at ff_hot on commit 8c2b574; with the pixel runs above on commit b9e4bee | commit 8c2b574, with seven other runs sharing the machine |
 | flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
+| logic_power (pixel_logic alone, armed, 160 ns; `make logic-power`, outside the sign-off) | none | 0 | | 2,013 s synthesised, 2,577 s routed | commit b9e4bee, with other runs sharing the machine |
 
 Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 85 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).

@@ -43,7 +43,7 @@ The trim span follows the passives more than the transistors. High resistors and
 
 ## Fast transistors at 1.98 V and -40 C
 
-At 1.98 V the stage is faster cold than hot, so fast transistors at -40 C give the fastest line of the stated ranges, faster than ff_hot. No code reaches a line of 2.0 ns there. The trim bench at ff_cold_high_vdd (`signoff sim benches/crossings.toml trim --corner ff_cold_high_vdd --samples 0` on commit e6adb00) gives a longest stage of 186.6 ps at code 31, a line of 1.866 ns, with a span of 44.75% (missed) and a largest step of 2.97%. Whenever the line is shorter than the 2 ns coarse step, the code at the coarse boundary takes the remainder and is wider than the others, so fine_dnl fails there. This corner is not yet run for the front-end benches.
+At 1.98 V the stage is faster cold than hot, so fast transistors at -40 C give the fastest line of the stated ranges, faster than ff_hot. No code reaches a line of 2.0 ns there. The trim bench at ff_cold_high_vdd (`signoff sim benches/crossings.toml trim --corner ff_cold_high_vdd --samples 0` on commit e6adb00) gives a longest stage of 186.6 ps at code 31, a line of 1.866 ns, with a span of 44.75% (missed) and a largest step of 2.97%. Whenever the line is shorter than the 2 ns coarse step, the code at the coarse boundary takes the remainder and is wider than the others: 2.0 ns less nine stages of 187 ps leaves about 0.32 ns, a DNL of about +0.58 LSB, over the 0.5 LSB of fine_dnl. finelin at this corner (`signoff sim benches/crossings.toml finelin --corner ff_cold_high_vdd --samples 2` on commit e6adb00) chose code 31 for a line of 1.871 ns and read dnl_max_lsb 0.4 without mismatch and 0.5 in both mismatch samples, with slope_error_pct 2.30 and up to 2.97. Its 20 ps stop step resolves the DNL to 0.1 LSB only, so 0.5 there does not show the code to be within the limit. This corner is not yet run for the front-end benches.
 
 
 ## Results with CLKC skew

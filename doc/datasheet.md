@@ -16,7 +16,7 @@ SCLK also stops while the frame is armed and waiting, because the samplers and t
 
 The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the first stage never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
-The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns. With fast transistors at 1.98 V and -40 C no code reaches 2.0 ns (the longest gives 1.866 ns, `doc/crossings.md`), so the code at the coarse boundary is wider and fine_dnl fails there.
+The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns. With fast transistors at 1.98 V and -40 C no code reaches 2.0 ns (the longest gives 1.866 ns, `doc/crossings.md`), so the code at the coarse boundary is wider, about +0.58 LSB by the line, and fine_dnl fails there.
 
 ## Ports
 
@@ -84,7 +84,7 @@ The pixel bench gives the power of each supply pin, with the fine TDC extracted 
 | VDD_LOGIC | 0.745 | | 17.3 | 0.592 | 0.951 |
 | All | 0.788 | 1.973 | 42.7 | 0.618 | 1.038 |
 
-The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 1.19 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz, and the late clock runs as well. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.788 a + 1.973 (1 - a) mW plus 43 pJ times r at tt. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised (`make logic-power` on commit b9e4bee). The pixel bench does not take the routed netlist yet.
+The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 1.19 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz, and the late clock runs as well. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.788 a + 1.973 (1 - a) mW plus 43 pJ times r at tt. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee). The pixel bench does not take the routed netlist yet.
 
 ### Curves
 
@@ -153,4 +153,4 @@ The design follows the 0.18 um pixel described in "High precision pixel readout 
 
 ## Limits of this cut
 
-The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. The pixel bench does not yet take the routed pixel_logic. With fast transistors at 1.98 V and -40 C the trim's longest code gives a line shorter than 2.0 ns, so fine_dnl fails there. Every open item is listed in `signoff/pending` with its best figure.
+The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. The pixel bench does not yet take the routed pixel_logic. With fast transistors at 1.98 V and -40 C the trim's longest code gives a line shorter than 2.0 ns, so the code at the coarse boundary is wider and fine_dnl fails there. Every open item is listed in `signoff/pending` with its best figure.
