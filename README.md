@@ -92,4 +92,4 @@ CPU time of one run is the user time of a `signoff sim` run of the bench, one th
 | flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
 | logic_power (pixel_logic alone, armed, 160 ns; `make logic-power`, outside the sign-off) | none | 0 | | 2,013 s synthesised, 2,577 s routed | commit b9e4bee, with other runs sharing the machine |
 
-Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once, so on this 8-core machine it takes about 85 minutes by this CPU time alone (an estimate, not a timed run). finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).
+Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once. The `.ci/run` of a clean clone of commit 418ca46, with an empty HOME on this 8-core machine, passed in 1 h 38 min 35 s with 37,751 s of user CPU time; for its first 40 minutes two other runs of the project shared the machine. finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).
