@@ -19,11 +19,12 @@ XMN2 OUT OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 p
 
 * Wiring of the extracted slice, with p1 scaled to the source finger count
 
-* Fixed load, three and a half trim units, the wiring and the transistors making up the rest
+* Fixed load, four and a half trim units, the wiring and the transistors making up the rest
 XCF0 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF1 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCF2 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ half a unit, centres the span at tt
+XCF3 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=2.06 l=2.06 $ half a unit
+XCF4 OUTB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ drawn after the trim units; with the longer bias resistor it keeps the span as it was and moves it 13% slower
 
 * Trim load, one unit and its own bottom-plate switch per code
 * The switches narrow from 1.64 um to about 1.04 um, because a unit switched in at a low code

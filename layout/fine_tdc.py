@@ -7,11 +7,14 @@ import os
 
 import klayout.db as db
 
-# MIM unit side (um), and the sides of the fixed units in each stage
+# MIM unit side (um), and the sides of the fixed units in each stage: those ahead of the
+# trim units, and those in the array's last places after them
 UNIT = 3.0
 FIXED_SIDES = [3.0, 3.0, 3.0, 2.06]
 FIXED_UNITS = len(FIXED_SIDES)
 TRIM_UNITS = 31
+FIXED_TAIL_SIDES = [3.0]
+ARRAY_UNITS = FIXED_UNITS + TRIM_UNITS + len(FIXED_TAIL_SIDES)
 ARRAY_COLUMNS = 6
 
 # Ramp source fingers in all and in each drawn row but the last
@@ -369,7 +372,7 @@ def array_geometry():
 
     # Keep each bottom plate clear of the next row's TUNE lines, which would load the open units
     pitch_y = snap(max(UNIT + 1.8, cap_y + UNIT + 0.14 + 0.3 - (TUNE_BASE - 0.07)))
-    rows = int(math.ceil((FIXED_UNITS + TRIM_UNITS) / ARRAY_COLUMNS))
+    rows = int(math.ceil(ARRAY_UNITS / ARRAY_COLUMNS))
     return pitch_x, pitch_y, tab_y, cap_y, rows
 
 
@@ -437,11 +440,16 @@ def draw_array(layout, canvas):
     pitch_x, pitch_y, tab_y, cap_y, rows = array_geometry()
     cells = {}
     width = ARRAY_COLUMNS * pitch_x
-    for index in range(FIXED_UNITS + TRIM_UNITS):
+    for index in range(ARRAY_UNITS):
         row, column = divmod(index, ARRAY_COLUMNS)
-        fixed = index < FIXED_UNITS
-        switch_width = None if fixed else SWITCH_WIDTHS[index - FIXED_UNITS]
-        side = FIXED_SIDES[index] if fixed else UNIT
+        trim = index - FIXED_UNITS
+        fixed = not 0 <= trim < TRIM_UNITS
+        switch_width = None if fixed else SWITCH_WIDTHS[trim]
+        side = UNIT
+        if index < FIXED_UNITS:
+            side = FIXED_SIDES[index]
+        elif trim >= TRIM_UNITS:
+            side = FIXED_TAIL_SIDES[trim - TRIM_UNITS]
         key = (side, None) if fixed else (column, switch_width)
         if key not in cells:
             if side not in cells:
@@ -649,7 +657,7 @@ def draw_slice(layout):
     outb_y = track_y(units[0], bases[0], "OUTB")
     via3(canvas, SLOTS["OUTB"], outb_y)
     x_first = (pitch_x - UNIT) / 2 + UNIT / 2
-    count = FIXED_UNITS + TRIM_UNITS
+    count = ARRAY_UNITS
     spine = min(range(ARRAY_COLUMNS), key=lambda c: abs(c * pitch_x + x_first - SLOTS["OUTB"]))
     for row in range(rows):
         last = max(spine, min(ARRAY_COLUMNS, count - row * ARRAY_COLUMNS) - 1)
@@ -760,10 +768,10 @@ def draw_mim_plate(canvas, x0, y0, side):
             canvas.square("via3", start + 0.1 + i * 0.8, start - x0 + y0 + 0.1 + j * 0.8, 0.2)
 
 
-BIAS_RESISTOR = 40.0
+BIAS_RESISTOR = 39.0
 BIAS_CAP = 20.0
 BIAS_SLOTS = {"VDD": 1.5, "VBN": 2.6, "VBP": 5.5, "VSS": 6.5}
-BIAS_RESISTORS = 8
+BIAS_RESISTORS = 10
 
 
 def draw_bias(layout, slice_geometry):
