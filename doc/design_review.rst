@@ -119,7 +119,7 @@ The whole pixel was run on transistors at tt and its project read against the pl
      - serious
      - The mid-span stage delay spread 2.73 times between ss_cold and ff_hot, more than the trim's own 2.64, so no code reached a 2.0 ns line at ff_hot.
      - Bias and stage redesigned together for a spread of at most 2.4 times.
-     - The trim bench prints stage_mid_ps at every corner and at the crossings (``make crossings``), and the finelin trim search reaches a 2.0 ns line in every run at ff_hot. Row fine_dnl, met at every corner with its mismatch samples in the ``.ci/run`` of commit 67f4280.
+     - The trim bench prints stage_mid_ps at every corner and at the crossings (``make crossings``), and the finelin trim search reaches a 2.0 ns line in every run at ff_hot. Row fine_dnl, met at every corner with its mismatch samples in the ``.ci/run`` of commit afa7f6a.
    * - T3
      - serious
      - OUTB's wiring was estimated at 1 fF while the range at tt had about 1 fF of margin.
@@ -194,4 +194,9 @@ The project was read against the plan after the fine TDC was drawn and judged ex
      - serious
      - With the kit cells extracted, the armed pixel drew 1.101 mW at tt.
      - Idle capture gates, their delay buffers and the PH sample stop while the frame waits.
-     - Row power at tt, every kit cell extracted: 0.788 mW on commit b9e4bee.
+     - Row power at tt, every kit cell extracted: 0.781 mW in the ``.ci/run`` of commit afa7f6a.
+   * - U8
+     - serious
+     - Fast transistors at 1.98 V and -40 C: no code reached 200 ps.
+     - Bias resistor 1.22 times, one more fixed MIM unit.
+     - ``make crossings``, trim at ff_cold_high_vdd; finelin there (``doc/crossings.md``).

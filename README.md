@@ -18,26 +18,26 @@ The decoded time is t = (TOF - 0.5) x 200 ps - L, where TOF = 10 N - m, N is the
 
 ## Results
 
-The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. Every kit cell, in pixel_logic and in the benches, is simulated from the kit's layout as `signoff` extracts it, with its junction areas and cell wiring. The sampler clock stops while the frame is armed and waiting, pixel_logic captures through a two-stage pipeline, and its bank copy and capture gates run on a late clock that also stops while the frame waits. The rows that these changes move come from `signoff sim` runs of one bench at each corner (marked *), on commit b9e4bee for the pixel, model and logic benches, and from `make flow` on the same commit for the flow rows, outside a `.ci/run`. The other rows come from the `.ci/run` of a clean clone of commit 67f4280, whose circuits and benches they share (finelin drives the fine TDC's SCLK from a source, as it did then). A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
+The fine TDC is drawn whole (`layout/fine_tdc.py`) and every bench that holds it simulates its extracted netlist, with the transistor fingers that Magic writes one by one merged back into instances with m, and each coupling capacitor under 0.05 fF moved to ground on both of its nets, so that every net keeps its total capacitance (`make extracted`). The front end and stop_delay are schematics, and pixel_logic is its synthesised netlist. Every kit cell, in pixel_logic and in the benches, is simulated from the kit's layout as `signoff` extracts it, with its junction areas and cell wiring. The sampler clock stops while the frame is armed and waiting, pixel_logic captures through a two-stage pipeline, and its bank copy and capture gates run on a late clock that also stops while the frame waits. Every row comes from the `.ci/run` of a clean clone of commit afa7f6a, in which finelin drives the fine TDC's SCLK from a source. A figure marked unmet is listed in `signoff/pending` with its reason. Where a bench prints a figure more than once (both ends of VHOLD, mismatch samples), the worst is shown.
 
 | Row | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 * | 0.65 * | 0.15 * |
-| power | pixel.power_mw | at most 1.0 mW at tt | 0.788 * | | |
-| fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0 | 0 | 0.63 |
-| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.20 | 0.20 | 0.21 |
-| trim_range (both configurations) | trim.range_pct | at least 45% | 46.70 | 51.20 | 44.30, unmet |
-| trim_step | trim.step_max_pct | at most 3% | 3.06, unmet | 3.44, unmet | 2.99 |
+| stop_typical, stop | pixel.stop_error_lsb | at most 1 LSB | 0.15 | 0.65 | 0.35 |
+| power | pixel.power_mw | at most 1.0 mW at tt | 0.781 | | |
+| fine_slope | finelin.slope_error_pct | at most 5% (stretch 2%) | 0.18 | 0 | 0.66 |
+| fine_dnl | finelin.dnl_max_lsb | at most 0.5 LSB, 8 mismatch samples | 0.31 | 0.30 | 0.31 |
+| trim_range (both configurations) | trim.range_pct | at least 45% | 46.46 | 49.55 | 44.22, unmet |
+| trim_step | trim.step_max_pct | at most 3% | 3.05, unmet | 3.33, unmet | 2.97 |
 | quench | aqc.quench_ns | at most 1.5 ns | 0.462 | 0.793 | 0.385 |
 | reset | aqc.reset_ns | at most 1.5 ns | 0.424 | 0.513 | 0.307 |
 | holdoff_short | holdoff.shortest_ns | at most 3 ns | 0.98 | 2.13 | 0.61 |
 | holdoff_long | holdoff.longest_ns | at least 6 ns | 88.9 | 2502 | 8.29 |
 | startup (the project's own row) | startup.failures | 0 | 0 | 0 | 0 |
-| model | model.code_error_lsb | at most 1 LSB | 1 * | 1 * | 1 * |
-| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model * (no corner bears on it) | | |
-| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.0466 ns and 0.0779 ns * (the flow times its own slow and fast corners) | | |
+| model | model.code_error_lsb | at most 1 LSB | 1 | 1 | 1 |
+| logic_bench, logic_reset | logic.bench_failures, logic.reset_unknowns | 0 | 0 and 0 on the timed model (no corner bears on it) | | |
+| flow_route, flow_setup, flow_hold | flow.route_violations, flow.setup_slack_ns, flow.hold_slack_ns | 0 violations, slack at least 0 | 0, 0.0466 ns and 0.0779 ns (the flow times its own slow and fast corners) | | |
 
-The power row is set at tt alone, and the same runs gave 0.618 mW at ss_cold and 1.038 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.042 mW and pixel_logic 0.745 mW, and the pixel draws 1.973 mW while the frame is off, with SCLK running, and 42.7 pJ for a hit (`doc/datasheet.md`). The kit's SPICE cells, with W and L alone, had given 0.656 mW for the earlier pixel_logic, and with the cells extracted that pixel_logic took the pixel to 1.101 mW at tt (`doc/failures.md`). The pixel bench chose trim codes 15, 3 and 30, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 71 and 821 at ff_hot, and calibrated L to 2.02, 2.52 and 1.82 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 15, 3 and 30 and measured stop_delay at 1.631, 2.070 and 1.374 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In each of its three runs two to four of the 20 stops decoded one code apart, the model's code the lower. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee), and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
+The power row is set at tt alone, and the same runs gave 0.616 mW at ss_cold and 1.029 mW at ff_hot, for information. At tt the front end draws under 0.1 uW, the fine TDC 0.036 mW and pixel_logic 0.745 mW, and the pixel draws 1.963 mW while the frame is off, with SCLK running, and 40.7 pJ for a hit (`doc/datasheet.md`). The kit's SPICE cells, with W and L alone, had given 0.656 mW for the earlier pixel_logic, and with the cells extracted that pixel_logic took the pixel to 1.101 mW at tt (`doc/failures.md`). The pixel bench chose trim codes 11, 1 and 25, decoded the three frames to 71, 72 and 822 at tt, 74, 74 and 825 at ss_cold and 70, 70 and 820 at ff_hot, and calibrated L to 2.02, 2.52 and 1.72 ns. Its later frames each follow a hit, so the flush while the frame is off keeps stale samples out. The model bench chose trim codes 11, 1 and 25 and measured stop_delay at 1.628, 2.071 and 1.373 ns at tt, ss_cold and ff_hot, and its delays are listed in `doc/datasheet.md`. In its three runs four, three and two of the 20 stops decoded one code apart, the model's code the lower at tt and ss_cold and the higher at ff_hot. The planted AQC fault fails the reset row, the planted logic fault (the decoder tap count one tap short) takes logic.bench_failures to 140 on the timed model (the logic bench on a patched copy of `rtl/`, commit 0e38ef0), the planted stop latch fault (its clear wired to DET instead of ARM) takes model.code_error_lsb at tt to 262131, because no transistor frame captures at all (`signoff sim` on a patched copy of commit 0e38ef0), and the planted layout fault waits in `signoff/pending` until the trim range is met at every corner. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee), and the pixel bench does not take the routed netlist yet (`signoff/pending`, routed_logic_in_pixel).
 
 finelin through the pixel's clock gate path (branch `sclk`, commit 82cf1aa, `signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0`) gave slope_error_pct 1.45, 0.06 and 1.45 and dnl_max_lsb 0.10 at tt, ss_cold and ff_hot, against 0 and 0 at tt from a clock source, because code widths vary by one stop (20 ps) through the gate. It is not in the sign-off yet, because each run took about 45% more CPU time (`signoff/pending`, finelin_gate_path). `make sclk-gate` records the gate with the enable in its setup window at ss_cold (`doc/crossings.md`): every late or narrow pulse found tap 1 low.
 
@@ -92,4 +92,4 @@ CPU time of one run is the user time of a `signoff sim` run of the bench, one th
 | flow (pixel_logic and tof_decode placed, routed and timed at two corners) | suwtof | 1 | | 594 s | commit 53b068c, with one other run sharing the machine |
 | logic_power (pixel_logic alone, armed, 160 ns; `make logic-power`, outside the sign-off) | none | 0 | | 2,013 s synthesised, 2,577 s routed | commit b9e4bee, with other runs sharing the machine |
 
-Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once. The `.ci/run` of a clean clone of commit 418ca46, with an empty HOME on this 8-core machine, passed in 1 h 38 min 35 s with 37,751 s of user CPU time; for its first 40 minutes two other runs of the project shared the machine. finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).
+Added up on this machine, the benches come to about 38,800 s (10.8 hours) one run at a time, finelin 26,200 s of it, against 3.3 hours that CI may take on two cores (`signoff/pending`, cpu_budget). On the earlier machine the same benches came to about 13,500 s. `.ci/run` runs both configurations at once. The `.ci/run` of a clean clone of commit afa7f6a, with an empty HOME on this 8-core machine, passed in 1 h 27 min 56 s with 34,661 s of user CPU time; for its first 18 minutes `make crossings` (one thread) and, for a few minutes, four short scratch runs shared the machine. That of commit 418ca46 had taken 1 h 38 min 35 s and 37,751 s, with two other runs sharing the machine for its first 40 minutes. finelin through the pixel's clock gate (branch `sclk`) took 1408 s at tt against 969 s from a clock source, measured the same day, so it waits for a cheaper sweep (`signoff/pending`, finelin_gate_path). The `.ci/run` of a clean clone of commit 8d338b0, on the earlier machine with nothing else running, took 32 minutes 20 seconds and 12,084 s of user CPU time (3.4 hours).

@@ -4,7 +4,7 @@ The sign-off corners of `signoff/suwtof.toml` move the transistors, the supply, 
 
 ## Corners
 
-The crossing corners are defined in `benches/crossings.toml`, which includes `signoff/suwtof.toml` and adds three corners. The file sits outside `signoff/` because CI runs every configuration in that folder.
+The crossing corners are defined in `benches/crossings.toml`, which includes `signoff/suwtof.toml` and adds four corners. The file sits outside `signoff/` because CI runs every configuration in that folder.
 
 | Corner | Transistors | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -25,26 +25,26 @@ Both targets exit non-zero when a run gives no figure or a row is missed. A miss
 
 ## Results at the crossings
 
-The front-end figures are from the schematics, the trim figures from the extracted fine TDC (the netlist of `make extracted` with the compact sampler and the couplings under 0.05 fF grounded, third trim attempt), all from one `make crossings` run on commit bada21e. The run on commit fcc486c, before the sampler was redrawn, gave the same front-end figures, the same trim range and step to within 0.01%, and the same mid-span delay to within 0.1 ps. Where a bench prints a figure more than once, the row shows the worst.
+The front-end figures are from the schematics, the trim figures from the extracted fine TDC (the netlist of `make extracted`, with the slower span of commit afa7f6a), all from one `make crossings` run on the tree of commit afa7f6a. Where a bench prints a figure more than once, the row shows the worst.
 
-| Bench | Figure | Limit | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc |
-|---|---|---|---|---|---|
-| aqc | quench_ns | at most 1.5 ns | 0.793 | 0.554 | 0.385 |
-| aqc | reset_ns | at most 1.5 ns | 0.514 | 0.611 | 0.386 |
-| holdoff | shortest_ns | at most 3 ns | 1.57 | 1.01 | 0.777 |
-| holdoff | longest_ns | at least 6 ns | 1938 | 85.5 | 11.4 |
-| trim | range_pct | at least 45% | 45.25 | 42.92, missed | 52.86 |
-| trim | step_max_pct | at most 3% | 3.05, missed | 2.85 | 3.54, missed |
-| trim | stage_mid_ps | | 271.1 | 180.2 | 194.2 |
+| Bench | Figure | Limit | ss_cold_low_rc | ff_hot_low_vdd | ff_hot_high_rc | ff_cold_high_vdd |
+|---|---|---|---|---|---|---|
+| aqc | quench_ns | at most 1.5 ns | 0.793 | 0.554 | 0.385 | 0.394 |
+| aqc | reset_ns | at most 1.5 ns | 0.514 | 0.611 | 0.386 | 0.260 |
+| holdoff | shortest_ns | at most 3 ns | 1.57 | 1.01 | 0.777 | 0.624 |
+| holdoff | longest_ns | at least 6 ns | 1938 | 85.5 | 11.4 | 29.4 |
+| trim | range_pct | at least 45% | 43.54, missed | 42.75, missed | 52.33 | 44.91, missed |
+| trim | step_max_pct | at most 3% | 2.94 | 2.83 | 3.48, missed | 2.97 |
+| trim | stage_mid_ps | | 281.0 | 199.7 | 220.3 | 145.3 |
+| trim | code_200ps | | 5 | 16 | 13 | 29 |
 
 The front end meets its rows at every crossing. Its longest reset time (0.611 ns) is at ff_hot_low_vdd, where the hot reset switch has only 1.62 V of gate drive. The long hold-off at ss_cold_low_rc (1.94 us) is shorter than at ss_cold, because the low capacitors shrink the ramp capacitor.
 
-The trim span follows the passives more than the transistors. High resistors and capacitors widen it (52.9% at ff_hot_high_rc, against 44.3% at ff_hot), and low ones narrow it (42.9% at ff_hot_low_vdd). The step row then misses wherever the span is wide, because the largest step is about 1.04 times the mean there. The mid-span delay stays between 180 and 271 ps, so 200 ps lies inside the span at these three crossings. These misses are those of the sign-off corners, and `signoff/pending` holds them with the analysis of the three attempts in `doc/failures.md`.
+The trim span follows the passives more than the transistors. High resistors and capacitors widen it (52.3% at ff_hot_high_rc, against 44.2% at ff_hot), and low ones narrow it (42.8% at ff_hot_low_vdd). The step row then misses wherever the span is wide, because the largest step is 1.02 to 1.05 times the mean. Across the four crossings the stage delay runs from 80.0 ps (code 0 at ff_cold_high_vdd) to 403.4 ps (code 31 at ss_cold_low_rc), and 200 ps lies inside the span at each of them, at codes 5 to 29. With the span moved slower (commit afa7f6a), trim_range at ss_cold_low_rc went from 45.25 to 43.54% and trim_step there from 3.05 to 2.94%: the change narrowed the span by 1.7 points there and by 0.1 at ff_hot, where trim_step stays met at 2.97%. These misses are those of the sign-off corners, and `signoff/pending` holds them with the analysis of the three attempts in `doc/failures.md`.
 
 ## Fast transistors at 1.98 V and -40 C
 
-At 1.98 V the stage is faster cold than hot, so fast transistors at -40 C give the fastest line of the stated ranges, faster than ff_hot. No code reaches a line of 2.0 ns there. The trim bench at ff_cold_high_vdd (`signoff sim benches/crossings.toml trim --corner ff_cold_high_vdd --samples 0` on commit e6adb00) gives a longest stage of 186.6 ps at code 31, a line of 1.866 ns, with a span of 44.75% (missed) and a largest step of 2.97%. Whenever the line is shorter than the 2 ns coarse step, the code at the coarse boundary takes the remainder and is wider than the others: 2.0 ns less nine stages of 187 ps leaves about 0.32 ns, a DNL of about +0.58 LSB, over the 0.5 LSB of fine_dnl. finelin at this corner (`signoff sim benches/crossings.toml finelin --corner ff_cold_high_vdd --samples 2` on commit e6adb00) chose code 31 for a line of 1.871 ns and read dnl_max_lsb 0.4 without mismatch and 0.5 in both mismatch samples, with slope_error_pct 2.30 and up to 2.97. Its 20 ps stop step resolves the DNL to 0.1 LSB only, so 0.5 there does not show the code to be within the limit. This corner is not yet run for the front-end benches.
-
+At 1.98 V the stage is faster cold than hot, so fast transistors at -40 C give the fastest line of the stated ranges, faster than ff_hot. The trim bench at ff_cold_high_vdd (`signoff sim benches/crossings.toml trim --corner ff_cold_high_vdd --samples 0` on the tree of commit afa7f6a) gives 80.0 ps a stage at code 0 and 210.5 ps at code 31, 200 ps nearest at code 29, with a span of 44.91% (missed, as at ff_hot) and a largest step of 2.97%. finelin at this corner (`signoff sim benches/crossings.toml finelin --corner ff_cold_high_vdd --samples 2` on the same tree) chose code 28 for a line of 1.984 ns and read dnl_max_lsb 0 and slope_error_pct 0 without mismatch, and chose code 30 in both mismatch samples, with dnl_max_lsb 0.1 and 0.2 and slope_error_pct up to 0.97. Its 20 ps stop step resolves the DNL to 0.1 LSB. In a scratch deck outside the project's benches (the trim deck cut to one code, on the same netlist, mismatch seeds 1 to 8), code 31 at this corner gave 204.0 to 214.8 ps a stage, and code 0 at ss_cold 180.3 to 191.3 ps, so 200 ps stays inside the span at both ends in each of those samples. Until commit afa7f6a no code reached 2.0 ns here (`doc/failures.md`).
 
 ## Results with CLKC skew
 

@@ -16,7 +16,7 @@ SCLK also stops while the frame is armed and waiting, because the samplers and t
 
 The counter is two banks of 14 latches. Bank A takes the LFSR successor of bank B while CLKC is high, and bank B takes the successor of bank A while CLKC is low, so each bank's input is the other bank's output and no clock drives a data multiplexer. Each bank opens on the CLKF falling edge inside its CLKC phase, 1 ns away from every CLKF rising edge, so the first stage never races a bank and the CLKC skew of up to 150 ps does not reach the count. Both banks are reset to the seed while the frame is off. Both banks also freeze through their clock gates once a counted sample has tap 1 high, from the first bank opening after e2. They stay frozen until the frame ends, which saves the clock and data power of 28 latches for the rest of the frame, and are then reset. tof_decode takes the later bank (A when PH is high), finds N by sweeping a reference LFSR from the seed, and raises ERR unless the other bank is the later bank's predecessor.
 
-The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns. With fast transistors at 1.98 V and -40 C no code reaches 2.0 ns (the longest gives 1.866 ns, `doc/crossings.md`), so the code at the coarse boundary is wider, about +0.58 LSB by the line, and fine_dnl fails there.
+The delay of a stage is trimmed by five static pins TRIM[4:0], which pixel_logic decodes into a 31-bit thermometer TUNE. Each TUNE bit switches one unit of MIM capacitance onto the inner node of every stage, so each code step adds exactly one unit. The code is chosen at each corner by a search for a line delay of 2.0 ns. The span reaches 200 ps a stage from slow transistors at 1.62 V and -40 C (code 1, with code 0 at 186 ps) to fast transistors at 1.98 V and -40 C, the fastest point of the stated ranges (code 29, with code 31 at 210 ps; trim bench, `doc/crossings.md`).
 
 ## Ports
 
@@ -71,20 +71,20 @@ The hold-off grows about exponentially with VHOLD and moves strongly with the co
 
 ## Results
 
-The figures are in the results table of `README.md`, each with the run that made it and whether it comes from the model, the schematic or the extracted layout. The pixel bench decodes the photon at 162.25 ns within 0.15, 0.65 and 0.15 LSB at tt, ss_cold and ff_hot, with the fine TDC extracted (`signoff sim signoff/suwtof.toml pixel --corner CORNER` on commit 8c2b574).
+The figures are in the results table of `README.md`, each with the run that made it and whether it comes from the model, the schematic or the extracted layout. The pixel bench decodes the photon at 162.25 ns within 0.15, 0.65 and 0.35 LSB at tt, ss_cold and ff_hot, with the fine TDC extracted (the `.ci/run` of a clean clone of commit afa7f6a).
 
 ### Power
 
-The pixel bench gives the power of each supply pin, with the fine TDC extracted and pixel_logic as synthesised, every kit cell of it simulated from the kit's layout with its junction areas and cell wiring, and without the routed clock tree and wire loads (`signoff sim signoff/suwtof.toml pixel --corner CORNER` on commit b9e4bee). The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
+The pixel bench gives the power of each supply pin, with the fine TDC extracted and pixel_logic as synthesised, every kit cell of it simulated from the kit's layout with its junction areas and cell wiring, and without the routed clock tree and wire loads (the pixel bench in the `.ci/run` of a clean clone of commit afa7f6a). The armed figures are the mean over 140 ns of the last frame's armed wait with both clocks running, and they make up the power row. The frame-off figure is the mean over four CLKF periods before the first frame, with SCLK running. The energy of a hit is what the last frame draws from 2.25 ns before its photon to the end of the frame (12 ns) beyond the armed power.
 
 | Supply | Armed at tt (mW) | Frame off at tt (mW) | Energy of a hit at tt (pJ) | Armed at ss_cold (mW) | Armed at ff_hot (mW) |
 |---|---|---|---|---|---|
 | VDD_FRONT | under 0.0001 | | 1.0 | under 0.0001 | 0.0017 |
-| VDD_TDC | 0.042 | | 24.4 | 0.026 | 0.086 |
+| VDD_TDC | 0.036 | | 22.3 | 0.023 | 0.076 |
 | VDD_LOGIC | 0.745 | | 17.3 | 0.592 | 0.951 |
-| All | 0.788 | 1.973 | 42.7 | 0.618 | 1.038 |
+| All | 0.781 | 1.963 | 40.7 | 0.616 | 1.029 |
 
-The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 1.19 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz, and the late clock runs as well. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.788 a + 1.973 (1 - a) mW plus 43 pJ times r at tt. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee). The pixel bench does not take the routed netlist yet.
+The power row is judged at tt. Most of a hit's energy is the fine TDC's line, which switches its MIM load once down and once back, and the samplers that run from the STOP to the capture. The frame-off power is 1.18 mW above the armed power, because SCLK then clocks the ten samplers, their spine and the first capture stage at 500 MHz, and the late clock runs as well. A pixel that is armed for a fraction a of the time, frame off for the rest, and hit at a rate r draws about 0.781 a + 1.963 (1 - a) mW plus 41 pJ times r at tt. pixel_logic alone, armed at tt with its kit cells extracted, draws 0.763 mW as synthesised and 0.817 mW as routed, with its clock gates, hold cells and extracted wire loads (`make logic-power` and `make logic-power LOGIC=routed` on commit b9e4bee). The pixel bench does not take the routed netlist yet.
 
 ### Curves
 
@@ -92,7 +92,7 @@ The plots are written by `make plots` from bench runs at the three sign-off corn
 
 ![Stage delay against trim code](trim_codes.png)
 
-Stage delay against trim code on the extracted fine TDC (`signoff sim signoff/suwtof.toml trim --corner CORNER` on commit 0493c5a). 200 ps lies inside the span at every corner, at codes 15, 3 and 30.
+Stage delay against trim code on the extracted fine TDC (`signoff sim signoff/fine_tdc.toml trim --corner CORNER` on the tree of commit afa7f6a). 200 ps lies inside the span at every corner, at codes 11, 1 and 25.
 
 ![AQC sequence](aqc_sequence.png)
 
@@ -100,7 +100,7 @@ The front end after one photon at VHOLD = 0 V, schematic (`signoff sim signoff/s
 
 ![Fine TDC transfer and DNL](fine_transfer.png)
 
-Code against STOP time for the 121 stops of the finelin sweep, 20 ps apart, and the DNL of each whole code, on the extracted fine TDC at the trim code of each corner (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0` on the tree of commit 32c88df, without mismatch). The 20 ps step sets the DNL's resolution to 0.1 LSB. These sweeps drive the fine TDC's SCLK from a source, not through the pixel's clock gate.
+Code against STOP time for the 121 stops of the finelin sweep, 20 ps apart, and the DNL of each whole code, on the extracted fine TDC at the trim code of each corner, 11, 1 and 25 (`signoff sim signoff/suwtof.toml finelin --corner CORNER --samples 0` on the tree of commit afa7f6a, without mismatch). The 20 ps step sets the DNL's resolution to 0.1 LSB. These sweeps drive the fine TDC's SCLK from a source, not through the pixel's clock gate.
 
 ![Fine TDC layout](fine_tdc_layout.png)
 
@@ -117,17 +117,17 @@ The drawn fine TDC, 380.2 by 91.0 um (`make layout-png`).
 | DET_WIDTH_NS | DET high until the hold-off resets the AQC; a photon meanwhile is lost | 2.0 | 1.564 | 3.017 | 1.026 |
 | LATCH_NS | DET rising to STOP rising, while ARM is high | 0.2 | 0.152 | 0.232 | 0.111 |
 | CLEAR_NS | ARM falling to STOP falling | 0.1 | 0.195 | 0.269 | 0.157 |
-| STOP_DELAY_NS | STOP rising to the line input rising (stop delay) | 0 | 1.631 | 2.070 | 1.374 |
-| STOP_FALL_NS | STOP falling to the line input falling | 0 | 0.157 | 0.239 | 0.117 |
-| tap_ns(1), tap_ns(10) | line input to tap 1 and to tap 10 | 0.2, 2.0 | 0.633, 2.432 | 0.733, 2.518 | 0.594, 2.426 |
-| aperture_ns(k) | how long after its clock edge sampler k takes its tap, the same for every sampler | 0 | 0.301 | 0.423 | 0.254 |
-| SCLK_NS | CLKF rising to SCLK at the fine TDC | 0 | 0.388 | 0.690 | 0.298 |
-| CLK_TO_Q_NS | SCLK at the fine TDC to Q, the slowest sampler well clear of its threshold | 0.3 | 0.442 | 0.671 | 0.346 |
+| STOP_DELAY_NS | STOP rising to the line input rising (stop delay) | 0 | 1.628 | 2.071 | 1.373 |
+| STOP_FALL_NS | STOP falling to the line input falling | 0 | 0.155 | 0.240 | 0.117 |
+| tap_ns(1), tap_ns(10) | line input to tap 1 and to tap 10 | 0.2, 2.0 | 0.630, 2.428 | 0.733, 2.524 | 0.591, 2.397 |
+| aperture_ns(k) | how long after its clock edge sampler k takes its tap, the same for every sampler | 0 | 0.306 | 0.420 | 0.222 |
+| SCLK_NS | CLKF rising to SCLK at the fine TDC | 0 | 0.388 | 0.690 | 0.297 |
+| CLK_TO_Q_NS | SCLK at the fine TDC to Q, the slowest sampler well clear of its threshold | 0.3 | 0.442 | 0.673 | 0.340 |
 | ENABLE_NS | how much sooner than the CLKF edge the STOP must rise for the sampler clock gate to pass that edge | 0 | 0 | 0 | 0 |
 
 All delays are in ns. The stop latch sets STOP on DET rising while ARM is high and clears it while ARM is low. Sampler k reads its tap high when the tap's arrival, tap_ns(k) after the line input, comes before its clock edge plus aperture_ns(k). The ideal delays are in `model/pixel_model_delays.svh`. To simulate a corner, compile the model with `PIXEL_MODEL_DELAYS` set to a delay file that the model bench wrote at that corner (`spec/model/CORNER/model/pixel_model_delays.svh` in its run folder).
 
-The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from `signoff sim signoff/suwtof.toml model --corner CORNER` on commit b9e4bee, with the kit cells simulated from their extracted layouts, at trim codes 15, 3 and 30, and gave code_error_lsb = 1 at every corner: 2, 4 and 2 of the 20 stops decoded one code apart, and in each of them the model's code was the lower one, so the model's code transitions come slightly early. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low. The model's logic has no delays, so ARM rises exactly at t = 0, while the transistor stop latch needs ARM some time before DET: at ss_cold a DET 0.08 ns after ARM gave no STOP, and the model counts such a photon.
+The model bench measures these delays at each corner on the transistors (the front end with the APD bench model, the stop latch, the stop delay, the extracted fine TDC and the kit's clock gate cells), writes the delay file, and then runs 20 photons through the transistors and the model. code_error_lsb is the largest difference between their codes. Each corner's column comes from the model bench in the `.ci/run` of a clean clone of commit afa7f6a, with the kit cells simulated from their extracted layouts, at trim codes 11, 1 and 25, and gave code_error_lsb = 1 at every corner: 4, 3 and 2 of the 20 stops decoded one code apart. At tt and ss_cold the model's code was the lower one in each of them, so its code transitions come slightly early there, and at ff_hot the higher one. ENABLE_NS is measured as the enable gate's delay less the CLKF buffer's, which comes out below zero at every corner, and the gate's setup time is not measured. The stop delay makes its timing harmless: a sampler clock pulse that the gate passes late still finds tap 1 low. The model's logic has no delays, so ARM rises exactly at t = 0, while the transistor stop latch needs ARM some time before DET: at ss_cold a DET 0.08 ns after ARM gave no STOP, and the model counts such a photon.
 
 ### Full range
 
@@ -153,4 +153,4 @@ The design follows the 0.18 um pixel described in "High precision pixel readout 
 
 ## Limits of this cut
 
-The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.3% at ff_hot to 51.2% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold. The pixel bench does not yet take the routed pixel_logic. With fast transistors at 1.98 V and -40 C the trim's longest code gives a line shorter than 2.0 ns, so the code at the coarse boundary is wider and fine_dnl fails there. Every open item is listed in `signoff/pending` with its best figure.
+The fine TDC is drawn and extracted, and the front end and the logic are schematics and a synthesised netlist. The trim span moves from 44.2% at ff_hot to 49.5% at ss_cold on the extracted fine TDC, so trim_range misses at ff_hot and trim_step at tt and ss_cold, and from 42.8 to 52.3% at the crossings (`doc/crossings.md`). The pixel bench does not yet take the routed pixel_logic. Every open item is listed in `signoff/pending` with its best figure.

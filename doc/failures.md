@@ -116,9 +116,11 @@ The trim rows need 200 ps inside the span at every corner with the span between 
 2. Faster reset and four fixed units (the same bench): mid-span 201.8 / 356.7 / 130.6 ps, a spread of 2.73 times. range_pct 45.18 / 47.80 / 40.53% and step_max_pct 2.98 / 3.16 / 2.71%. finelin at ff_hot: code 31 gives a 1.84 ns line and dnl_max_lsb 0.60.
 
 The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt and ss (1.49 times, the capacitance corner and the width offset adding up), and the resistor adds about 1.18 times, so resistance times capacitance alone spreads 1.76 times. The swing over current of the transistors adds 1.5 to 1.6 times, because the reference current follows VDD less VGS and the detection threshold of the second inverter moves the same way. 31 steps inside the range and step window give at most 2.7 times. The span also drifts from 40.5 to 47.8%, because most of the fixed delay is not MIM. Trials on a six-stage deck outside the project: a falling ramp detected near VGS(VBN) brought the mid-code spread to 1.99 times, but a series switch and the second inverter added 160 ps that did not scale with the load and the span fell to about 20%. A third attempt should keep the starving device's source on the rail, detect at a threshold that tracks VDD less VGS(VBN), use larger MIM units (3 um units spread 1.41 times, 4 um 1.37 times) and keep the fixed load mostly MIM.
-3. Replica-biased ramp source and 3 um units (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`, schematic with the wiring of an extracted slice). An LVT NMOS reference on eight res_high_po segments feeds an LVT PMOS diode through a 1:139 copy of the stage switch, which biases a 139-finger LVT ramp source. A plain inverter detects the ramp, and the load is 3 um MIM units, three and a half fixed and 31 switched, with graded bottom-plate switches. Mid-span 202.9 / 337.2 / 144.4 ps at tt / ss_cold / ff_hot, a spread of 2.33 times (met), and 200 ps inside the span at every corner and at ff_hot with 1.62 V. range_pct 44.93 / 49.48 / 42.49%, step_max_pct 2.93 / 3.32 / 2.82%, largest over mean step 1.012 / 1.040 / 1.028. finelin without mismatch gave 0.10 LSB DNL at ff_hot and ss_cold. The span target (45.0 to 46.0%) and the step ratio target (1.01) are missed. The fixed load is still mostly not MIM: three and a half MIM units against about fifteen units of transistor, detector and wiring load, which follow the transistor and metal corners. The fixed load in units then moves by -3.2 and +2.0 units between the corners against a window of about ±0.4, and over half of that swing is wiring. The step tilt changes sign between corners, because the detector's lag depends on the input slope at ss and the switch RC dominates at ff. An ideal detector in a scratch deck held the fixed load within ±0.5 unit, so a fourth attempt needs a detector with little input capacitance and corner-independent sharpness, and less wiring on OUTB and under the bottom plates. This design is drawn (below) and is the signed-off circuit.
+3. Replica-biased ramp source and 3 um units (trim bench, `signoff sim signoff/suwtof.toml trim --corner C`, schematic with the wiring of an extracted slice). An LVT NMOS reference on eight res_high_po segments feeds an LVT PMOS diode through a 1:139 copy of the stage switch, which biases a 139-finger LVT ramp source. A plain inverter detects the ramp, and the load is 3 um MIM units, three and a half fixed and 31 switched, with graded bottom-plate switches. Mid-span 202.9 / 337.2 / 144.4 ps at tt / ss_cold / ff_hot, a spread of 2.33 times (met), and 200 ps inside the span at every corner and at ff_hot with 1.62 V. range_pct 44.93 / 49.48 / 42.49%, step_max_pct 2.93 / 3.32 / 2.82%, largest over mean step 1.012 / 1.040 / 1.028. finelin without mismatch gave 0.10 LSB DNL at ff_hot and ss_cold. The span target (45.0 to 46.0%) and the step ratio target (1.01) are missed. The fixed load is still mostly not MIM: three and a half MIM units against about fifteen units of transistor, detector and wiring load, which follow the transistor and metal corners. The fixed load in units then moves by -3.2 and +2.0 units between the corners against a window of about ±0.4, and over half of that swing is wiring. The step tilt changes sign between corners, because the detector's lag depends on the input slope at ss and the switch RC dominates at ff. An ideal detector in a scratch deck held the fixed load within ±0.5 unit, so a fourth attempt needs a detector with little input capacitance and corner-independent sharpness, and less wiring on OUTB and under the bottom plates. This design is drawn (below) and, with the slower span of the note on fast transistors at 1.98 V and -40 C below, is the signed-off circuit.
 
    On the extracted fine TDC (trim bench, `signoff sim signoff/fine_tdc.toml trim --corner C`, the merged netlist), the wiring estimates gone from the schematic: stage delay 107.3 to 295.3 ps at tt, 163.9 to 507.9 ps at ss_cold and 79.4 to 205.6 ps at ff_hot; mid-span 201.3 / 335.9 / 142.5 ps, a spread of 2.36 times (met); range_pct 46.71 / 51.20 / 44.29%; step_max_pct 3.07 / 3.44 / 2.99%; largest over mean step 1.017 / 1.043 / 1.045; 200 ps nearest at codes 15, 3 and 30. The span was not re-centred on the extracted block: it moves from 44.3 to 51.2% over the corners, and with the step ratios of 1.04 the step row allows at most about 44.7% at ss_cold, so no fixed load meets the range at ff_hot and the step at ss_cold together. Moving the span up by 0.8% to meet the range at ff_hot would raise the step at tt from 3.07 to about 3.12% and take the largest code at ff_hot from 205.6 to about 203 ps, nearer the 200 ps that the trim must reach with mismatch. The drawn span, centred at code 15 at tt, is kept, and trim_range at ff_hot and trim_step at tt and ss_cold stay in `signoff/pending` with these figures.
+
+**Line short of 2.0 ns with fast transistors at 1.98 V and -40 C.** The sign-off corners pair fast transistors with 85 C, but at 1.98 V the stage is faster cold: the poly resistor is about 6% lower at -40 C, which more than makes up for the diode's higher VGS (reference current 4.96 against 4.85 uA at ff, 1.98 V), and the detector and switch are faster. At that point (ff_cold_high_vdd in `benches/crossings.toml`, low resistors and capacitors) code 31 gave 186.6 ps a stage (trim bench on commit e6adb00), so the code at the coarse boundary took about 0.32 ns of the 2 ns step, +0.58 LSB, while code 0 at ss_cold gave 163.9 ps, 18% under 200 ps. The reference resistor is now ten segments of 39 um instead of eight of 40 um (3.1 against 3.8 uA at tt), which lengthens every ramp, and each stage has a fifth fixed MIM unit of 3 um in its array's empty last place, which keeps the span about where it was. Scratch runs at codes 0 and 31 on the extracted netlist, edited, chose the pair: 1.25 times the resistance alone took the span at ff_hot to 46.0%, which would take trim_step there over 3%, and more fixed MIM alone left less room at ss_cold. On the drawn block (trim bench on the tree of commit afa7f6a) code 31 gives 210.5 ps at ff_cold_high_vdd and code 0 gives 186.2 ps at ss_cold, with range_pct 46.46 / 49.55 / 44.22% and step_max_pct 3.05 / 3.33 / 2.97% at tt / ss_cold / ff_hot, against 46.70 / 51.20 / 44.30% and 3.06 / 3.44 / 2.99% before. At the crossings (`make crossings` on the same tree) trim_range at ss_cold_low_rc fell from 45.25 to 43.54%, now missed, and trim_step there from 3.05 to 2.94%, now met.
 
 ## Drawn fine TDC
 
@@ -134,7 +136,7 @@ The analysis behind both: the MIM unit of 2 um is 7.5, 9.3 and 11.2 fF at ff, tt
 
 On the extracted block the trim bench at tt (`signoff sim signoff/fine_tdc.toml trim --corner tt`) gives range_pct 46.701 and step_max_pct 3.063. finelin at ss_cold without mismatch (`signoff sim signoff/suwtof.toml finelin --corner ss_cold --samples 0`) gives slope_error_pct 0 and dnl_max_lsb 0. Read from that run's `sweep.txt`, the sampler outputs leave the band between 20 and 80% of VDD 0.79 ns after the SCLK source edge in the median of 2,032 transitions, and 1.48 ns at worst, against 1.65 ns at worst for the widened sampler. In a clean decision at ss_cold the spine reaches half supply 0.23 ns after the source edge, p1 or p2 falls through half supply at 0.42 ns and Q passes 80% at 0.79 ns, so the NAND latch takes almost half of the time (the first 20 ns of that run's sweep deck, run again with the spine and the inner nodes of slice 5 saved). With mismatch (`signoff sim -j 2 signoff/suwtof.toml finelin --corner ss_cold --samples 8`) every one of the eight samples is measured, including samples 3 and 4 that stopped on a sampler output between the rails before. dnl_max_lsb is 0 to 0.2 LSB (0.2 in sample 3, 0.1 in sample 4) and slope_error_pct 0 to 0.85%, and the outputs leave the band at worst 1.67 ns after the source edge (sample 8), 0.23 ns before the read. The pixel bench at tt (`signoff sim signoff/suwtof.toml pixel --corner tt`) gives power_mw 1.079 (1.519 with the widened sampler), still over the 1.0 mW limit, and stop_error_lsb 0.15. The `.ci/run` of commit 67f4280, with the couplings under 0.05 fF grounded as well, gave 1.080 mW at tt, 80 uW over the limit, about as much as pixel_logic exceeds its own budget of 0.48 mW (0.553 mW on transistors with estimated wire loads). Every finelin run at ss_cold in that sign-off, eight mismatch samples included, read every sampler on a rail.
 
-**Planted layout fault not judged.** The layout fault (TUNE lines under the bottom plates) takes range_pct at tt from 46.7 to 44.5%, but signoff judges a fault only on a row that passes without it, and trim_range misses at ff_hot on the clean layout. The fault waits in `signoff/pending` until the range is met at every corner.
+**Planted layout fault not judged.** The layout fault (TUNE lines under the bottom plates) takes range_pct at tt from 46.46 to 44.30% (46.7 to 44.5% before the span moved slower), but signoff judges a fault only on a row that passes without it, and trim_range misses at ff_hot on the clean layout. The fault waits in `signoff/pending` until the range is met at every corner.
 
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
