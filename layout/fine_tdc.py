@@ -7,6 +7,8 @@ import os
 
 import klayout.db as db
 
+import implant_enclosure
+
 # MIM unit side (um), and the sides of the fixed units in each stage: those ahead of the
 # trim units, and those in the array's last places after them
 UNIT = 3.0
@@ -463,6 +465,11 @@ def draw_array(layout, canvas):
         if not fixed:
             ty = row * pitch_y + tune_y(column)
             canvas.box("met2", 0, ty - 0.07, width, ty + 0.07)
+
+    # Carry psdm past both ends of each tap strip, where a row ends at the array's edge
+    for row in range(rows):
+        y = row * pitch_y
+        canvas.box("psdm", -0.125, y - 0.03, width + 0.125, y + 0.51)
     return rows * pitch_y, (rows - 1) * pitch_y + cap_y + UNIT
 
 
@@ -912,6 +919,11 @@ def new_layout():
 def write_fine_tdc(path):
     layout = new_layout()
     top, width = draw_fine_tdc(layout)
+
+    # Refuse to write a layout that breaks the implant enclosure
+    found = implant_enclosure.markers(layout, top.cell)
+    if implant_enclosure.report(found, top.cell.name):
+        raise SystemExit("layout: %s not written" % path)
     layout.write(path)
     box = top.cell.dbbox()
     print("layout: wrote %s (%.1f x %.1f um)" % (path, box.width(), box.height()))

@@ -56,14 +56,14 @@ make routed   # the routed pixel_logic as a SPICE subcircuit with its extracted 
 make test     # run the unit tests of the measurement code and the RTL
 ```
 
-`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make logic-power` records the armed power of pixel_logic alone at tt with its kit cells extracted (`benches/logic_power.sp` through `benches/logic_power.toml`), and `make logic-power LOGIC=routed` that of the routed netlist. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
+`make crossings`, `make clkc-skew` and `make sclk-gate` write the records outside the sign-off that `doc/crossings.md` lists. `make logic-power` records the armed power of pixel_logic alone at tt with its kit cells extracted (`benches/logic_power.sp` through `benches/logic_power.toml`), and `make logic-power LOGIC=routed` that of the routed netlist. `make pixel` prints, among its figures, `decoded_ns` (the decoded time of the photon at 162.25 ns), `stop_error_lsb` and `power_mw`. `make layout` writes `build/layout/fine_tdc.gds`, and refuses to write it where psdm or nsdm encloses diffusion or tap by less than the kit's 0.125 um (psd.5a and nsd.5a, butting edges excepted), a rule that the KLayout deck run by `signoff` does not hold. `make extracted` extracts it with `signoff extract`, merges its fingers and grounds its smallest couplings into `build/merged/fine_tdc.spice`, the netlist that both configurations sign off. `make signoff` runs the whole sign-off of `signoff/suwtof.toml`, and `.ci/run` runs it on every configuration in `signoff/`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `circuit/` | One block a file in hand-written SPICE: aqc, holdoff, stop_latch, stop_delay, delay_bias, delay_stage, saff, tdc_slice, fine_tdc (the drawn block), and the parent pixel |
-| `layout/` | the klayout.db script that draws the fine TDC, the finger merge and coupling reduction of its extracted netlist, and the picture writer |
+| `layout/` | the klayout.db script that draws the fine TDC, the implant enclosure check that it applies before it writes the GDS, the finger merge and coupling reduction of the extracted netlist, and the picture writer |
 | `rtl/` | pixel_logic and tof_decode in SystemVerilog |
 | `model/` | the timed SystemVerilog model of the whole pixel around pixel_logic and tof_decode, and its ideal delays |
 | `synth/` | synthesis of pixel_logic to kit cells and its SPICE netlist (`make netlist`), and the SPICE netlist of the routed pixel_logic with its extracted wire loads (`make routed`), both written to `build/logic/` |

@@ -140,6 +140,8 @@ On the extracted block the trim bench at tt (`signoff sim signoff/fine_tdc.toml 
 
 **Layout rule hits.** Metal2 notches at via pads on 0.16 um tracks, MIM to via2 spacing, nwell enclosure of the tap at the slice ends, the bias resistors too near the slice diffusion, and a clock buffer ground reached only through the substrate (an LVS open) were each mended in the drawing script. Bottom plates drawn over the next row's TUNE lines added 1.65 fF a plate and cut the extracted range from 37.4 to 35.2% on an early design, so the array was re-pitched to clear them.
 
+**Tap strips without implant at the array's ends.** Each row of the MIM array has a VSS tap strip whose psdm ended exactly where the tap did. At the array's left end (x = 9 um) and at the right end of the five rows that the delay bias does not abut (x = 333 um), the enclosure was 0 against the kit's 0.125 um (psd.5a), 11 places in all. The KLayout deck that `signoff` runs has no such rule, so its DRC passed. The array now carries psdm 0.125 um past both ends of every strip, and `layout/implant_enclosure.py` checks the enclosure of diffusion and tap by psdm and nsdm before the layout script writes the GDS. Only psdm changed, and `make extracted` wrote the same netlist, byte for byte, as before the change.
+
 ## Benches
 
 **Finelin frames of 8 and 10 ns.** Neither kept the codes while the STOP stayed high 2.3 ns past its arrival at tap 1: the STOP then fell up to 6.6 ns into the frame, and the line needs 3.6 ns more to clear at ss_cold. finelin prints line_clear_ns. The STOP now falls 0.3 ns after the last clock edge that can catch it (the first edge 0.3 ns or more after the arrival), at most 6.3 ns into the frame, and SCLK stops after that edge as the pixel gates it after the capture, so frames are 10 ns. On 20 frames at tt the 10 ns frame took 74.6 s against 93.6 s at 12 ns, with the same codes; a 100 ps or 200 ps maximum step instead gave fewer time points but the same CPU time.
